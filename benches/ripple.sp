@@ -1,0 +1,84 @@
+Whole channel: calibration, then 200 clocks of baseline with 1 MHz ripple
+.include ../cells/ninlatch.spice
+.include sampling_stage.spice
+
+* SUPPLIES AND BIAS
+vdd vdd 0 pwl(0 0 50n {vdd})
+vbench vbench 0 {vdd}
+vref ref 0 1.2
+xrref ref rs 0 sky130_fd_pr__res_high_po w=0.69 l=254
+vsense rs 0 0
+fib vdd ibias vsense 1
+
+* CLOCK AND RESET
+vclk clkraw 0 pulse(0 {vdd} 0 0.1n 0.1n 12.4n 25n)
+xclk clkraw 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+vrst rst_n 0 pwl(0 0 200n 0 200.2n {vdd})
+
+* INPUT
+* 5 mV peak to peak at 1 MHz on the 0.7 V baseline, through 1 kOhm.
+vsrc src 0 sin(0.7 2.5m 1meg)
+rsrc src vin 1k
+vbl vbl 0 0.7
+
+* CHANNEL
+xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
+
+* READOUT
+* The sampling stage and CLR follow FLAG as in the pulse bench, so a false
+* flag is read out and cleared like a real one.
+aflag [flag] [dflag] flag_in
+.model flag_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+adl20 dflag d20 late20
+adl200 dflag d200 late200
+adl300 dflag d300 late300
+adl350 dflag d350 late350
+.model late20 d_buffer rise_delay=20n fall_delay=20n
+.model late200 d_buffer rise_delay=200n fall_delay=200n
+.model late300 d_buffer rise_delay=300n fall_delay=300n
+.model late350 d_buffer rise_delay=350n fall_delay=350n
+aclose [d20 ~d200] dclose both
+aclear [d300 ~d350] dclear both
+.model both d_and rise_delay=50p fall_delay=50p
+aout [dclose dclear] [closeraw clrraw] ctl_out
+.model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+xclose closeraw 0 0 vbench vbench close sky130_fd_sc_hd__buf_2
+xcloseb closeraw 0 0 vbench vbench close_b sky130_fd_sc_hd__inv_2
+xclr clrraw 0 0 vbench vbench clr sky130_fd_sc_hd__buf_2
+xstage vdd 0 vout close close_b sampling_stage
+
+.save v(flag) v(cal_done) v(vdd) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
+* Gear with a tight charge tolerance; a 0.2 ns step cap keeps the core offset
+* within 1 nA of a run at 0.05 ns (schematic, tt).
+.options method=gear chgtol=1e-13 reltol=1e-4
+.tran 0.1n 7600n 0 0.2n
+
+.control
+* ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its default.
+set xtrtol=7
+run
+
+* FLAG EDGES
+* Every rising FLAG edge from reset release counts, calibration included.
+let vh = v(vdd)[length(v(vdd)) - 1] / 2
+let f = v(flag) gt vh
+let m = length(f) - 1
+let e = f[1,m] gt f[0,m-1]
+let te = time[1,m]
+let stray = e * (te gt 200n)
+let false_flags = mean(stray) * length(stray)
+
+* TRIM
+let d = v(cal_done) gt vh
+let de = d[1,m] gt d[0,m-1]
+let tdone = vecmin(de * te + (1 - de))
+let baseline_clocks = (7600n - tdone) / 25n
+meas tran code0 find v(xdut.c0) at=7500n
+meas tran code1 find v(xdut.c1) at=7500n
+meas tran code2 find v(xdut.c2) at=7500n
+meas tran code3 find v(xdut.c3) at=7500n
+meas tran code4 find v(xdut.c4) at=7500n
+let code = (code0 + 2*code1 + 4*code2 + 8*code3 + 16*code4) / (2*vh)
+print false_flags code baseline_clocks
+.endc
+.end
