@@ -1,6 +1,7 @@
 Whole channel: calibration, then pulses of 0.15, 0.25 and 0.4 V
 .include ../cells/ninlatch.spice
 .include sampling_stage.spice
+.include readout_stage.spice
 .include ../tests/cases/pulse_train.spice
 
 * SUPPLIES AND BIAS
@@ -25,28 +26,9 @@ vbl vbl 0 0.7
 xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
 
 * READOUT
-* The sampling stage closes from 20 to 200 ns after FLAG, and CLR follows at 300 ns.
-aflag [flag] [dflag] flag_in
-.model flag_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-adl20 dflag d20 late20
-adl200 dflag d200 late200
-adl300 dflag d300 late300
-adl350 dflag d350 late350
-.model late20 d_buffer rise_delay=20n fall_delay=20n
-.model late200 d_buffer rise_delay=200n fall_delay=200n
-.model late300 d_buffer rise_delay=300n fall_delay=300n
-.model late350 d_buffer rise_delay=350n fall_delay=350n
-aclose [d20 ~d200] dclose both
-aclear [d300 ~d350] dclear both
-.model both d_and rise_delay=50p fall_delay=50p
-aout [dclose dclear] [closeraw clrraw] ctl_out
-.model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-xclose closeraw 0 0 vbench vbench close sky130_fd_sc_hd__buf_2
-xcloseb closeraw 0 0 vbench vbench close_b sky130_fd_sc_hd__inv_2
-xclr clrraw 0 0 vbench vbench clr sky130_fd_sc_hd__buf_2
-xstage vdd 0 vout close close_b sampling_stage
+xro vdd vbench 0 flag vout clr readout_stage
 
-.save v(src) v(flag) v(xstage.hold) v(cal_done) i(vdd) v(vdd) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
+.save v(src) v(flag) v(xro.xstage.hold) v(cal_done) i(vdd) v(vdd) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
 * Gear with a tight charge tolerance; a 0.2 ns step cap keeps the core offset
 * within 1 nA of a run at 0.05 ns (schematic, tt).
 .options method=gear chgtol=1e-13 reltol=1e-4
@@ -101,7 +83,7 @@ while k < 3
   let tf = vecmin(w * te + (1 - w))
   let valid = n gt 0
   let tq = valid * (tf + 250n) + (1 - valid) * t1
-  meas tran held find v(xstage.hold) at=$&tq
+  meas tran held find v(xro.xstage.hold) at=$&tq
   let err = abs(held - top)
   let amp_ok = abs(held - 0.7 - amps[k]) lt (0.1 * amps[k])
   let good = good + (n eq 1) * amp_ok

@@ -1,6 +1,7 @@
 Whole channel: calibration, then 200 clocks of baseline with 1 MHz ripple
 .include ../cells/ninlatch.spice
 .include sampling_stage.spice
+.include readout_stage.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 pwl(0 0 50n {vdd})
@@ -25,27 +26,8 @@ vbl vbl 0 0.7
 xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
 
 * READOUT
-* The sampling stage and CLR follow FLAG as in the pulse bench, so a false
-* flag is read out and cleared like a real one.
-aflag [flag] [dflag] flag_in
-.model flag_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-adl20 dflag d20 late20
-adl200 dflag d200 late200
-adl300 dflag d300 late300
-adl350 dflag d350 late350
-.model late20 d_buffer rise_delay=20n fall_delay=20n
-.model late200 d_buffer rise_delay=200n fall_delay=200n
-.model late300 d_buffer rise_delay=300n fall_delay=300n
-.model late350 d_buffer rise_delay=350n fall_delay=350n
-aclose [d20 ~d200] dclose both
-aclear [d300 ~d350] dclear both
-.model both d_and rise_delay=50p fall_delay=50p
-aout [dclose dclear] [closeraw clrraw] ctl_out
-.model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-xclose closeraw 0 0 vbench vbench close sky130_fd_sc_hd__buf_2
-xcloseb closeraw 0 0 vbench vbench close_b sky130_fd_sc_hd__inv_2
-xclr clrraw 0 0 vbench vbench clr sky130_fd_sc_hd__buf_2
-xstage vdd 0 vout close close_b sampling_stage
+* A false flag is read out and cleared like a real one.
+xro vdd vbench 0 flag vout clr readout_stage
 
 .save v(flag) v(cal_done) v(vdd) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
 * Gear with a tight charge tolerance; a 0.2 ns step cap keeps the core offset
