@@ -59,8 +59,8 @@ Where a fix is not in the circuit yet, the table says so and the case stands in
      - Serious
      - Degenerate the flip mirror and J, aim at 0.35 mV rms, ARM after three RISE.
      - Noise bench (``.noise``, an estimate). ARM after three RISE is in flag_logic. The
-       estimate is 2.3 mV rms per decision at tt and J is not degenerated yet, so the case
-       is open.
+       estimate is 2.3 mV rms per decision at tt (noise bench, schematic) and J is not
+       degenerated yet, so the case is open.
    * - R7
      - NMOS pedestal sinks current, so the code settles at 2 and the 0.15 V error reaches
        11 mV.

@@ -10,4 +10,4 @@ The two-stage Miller follower failed in several ways before it met its rows at t
 | Cascode in triode at 1.62 V, 1.1 V out | cascode bias too close to the supply | strong-inversion bias diode (l=2) that sets 0.2 to 0.3 V across the device below |
 | Low gain margin | a small Miller capacitor | 2.5 pF cap_mim_m3_1 |
 
-The random input offset, estimated near 2.2 mV rms, is not in the peak-error budget yet and stays open.
+The random input offset, estimated near 2.2 mV rms with the buffer's first design and not yet checked by a mismatch run, is not in the peak-error budget yet and stays open.
