@@ -50,7 +50,7 @@ Rows still missed, and every part not built yet, stand in `signoff/pending`, whi
 
 ### Run time
 
-The pulse bench (6.5 us) took 663 s of CPU at tt, 102 s per simulated us, against a budget of 100 s, and the ripple bench (7.6 us, nominal matching) 730 s, 96 s per us. Both were timed with `/usr/bin/time` on ngspice at tt on 2026-12-22, the pulse deck with a few more nodes saved for debugging and the ripple deck before the last change to the input switch. `.ci/run` on a clean clone took 1380 s (23 minutes) of wall time on 8 cores on 2026-12-22, 131 minutes of CPU, and ended in SIGNOFF OPEN.
+The pulse bench (6.5 us) took 663 s of CPU at tt, 102 s per simulated us, against a budget of 100 s, and the ripple bench (7.6 us, nominal matching) 730 s, 96 s per us. Both were timed with `/usr/bin/time` on ngspice at tt on 2026-12-22, the pulse deck with a few more nodes saved for debugging and the ripple deck before the last change to the input switch. `.ci/run` on a clean clone took 1289 s (21.5 minutes) of wall time on 8 cores on 2026-12-22 and ended in SIGNOFF OPEN.
 
 ## Set-up
 
