@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ninlatch.toml
 CORNER ?= tt
 
-STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice
+STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice
 
-.PHONY: all rtl stimuli lint pytest test pulse noise signoff clean
+.PHONY: all rtl stimuli layout lint pytest test pulse noise phase mismatch crossings signoff clean
 
 all: rtl stimuli
 
@@ -16,6 +16,18 @@ rtl: build/cal_fsm
 build/cal_fsm: rtl/cal_fsm.sv benches/cal_fsm_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/cal_fsm_cosim.sv rtl/cal_fsm.sv
+
+# LAYOUT
+# Each script runs in build/layout and writes BLOCK.gds there.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	test -s $@
 
 # GENERATED STIMULI
 stimuli: $(STIMULI)
@@ -42,6 +54,28 @@ pulse: rtl
 
 noise:
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER)
+
+# SWEEPS OUTSIDE CI
+# Each writes its runs under build/sweeps; the README records the figures.
+SWEEPS := sweeps/sweeps.toml
+CROSSINGS := ss_cold_rcnom ff_hot_1v62 ss_cold_rclow ff_hot_rchigh
+BLOCK_BENCHES := comparator sample_hold buffer buffer_settle delay mirror core noise trip hold
+
+phase: rtl stimuli
+	mkdir -p build/sweeps
+	for c in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(SWEEPS) phase --corner $$c --at amp=0.15,0.4 --out build/sweeps/phase_$$c > build/sweeps/phase_$$c.log 2>&1 & \
+	done; wait; grep -h "^phase" build/sweeps/phase_*.log
+
+mismatch: rtl
+	mkdir -p build/sweeps
+	$(SIGNOFF) sim $(SWEEPS) pulse --corner tt --samples 8 -j 8 --out build/sweeps/mismatch | tee build/sweeps/mismatch.log
+
+crossings: rtl
+	mkdir -p build/sweeps
+	for c in $(CROSSINGS); do \
+	  $(SIGNOFF) sim $(SWEEPS) $(BLOCK_BENCHES) --corner $$c --out build/sweeps/crossing_$$c > build/sweeps/crossing_$$c.log 2>&1 & \
+	done; wait; cat build/sweeps/crossing_*.log
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

@@ -20,9 +20,9 @@ xclk clkraw 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
 
 * INPUT CURRENT
-* 8 uA, the cell current on the baseline, then a ramp of 2.5 uA a period
-* from 600 to 800 ns, then 28 uA, near the top of a 0.4 V pulse.
-iin vdd in pwl(0 8u 600n 8u 800n 28u)
+* 5 uA, the cell current on the baseline, then a ramp of 2.5 uA a period
+* from 600 to 1000 ns, then 45 uA, near the top of a 0.4 V pulse.
+iin vdd in pwl(0 5u 600n 5u 1000n 45u)
 cw_in in 0 20f  $ wire load, as in the transconductor
 
 * CORE
@@ -36,16 +36,16 @@ vx x 0 0.84
 * Gear with a tight charge tolerance; a 0.2 ns step cap keeps the core offset
 * within 1 nA of a run at 0.05 ns (schematic, tt).
 .options method=gear chgtol=1e-13 reltol=1e-4
-.tran 0.1n 1000n 0 0.2n
+.tran 0.1n 1400n 0 0.2n
 
 .control
 run
 
 * I_C IN EACH COMPARE WINDOW
 * The comparator integrates from its release to the RISE latch at T/2.
-let ic = vector(40)
+let ic = vector(56)
 let k = 0
-while k < 40
+while k < 56
   let t0 = k * 25n + 5n
   let t1 = k * 25n + 12n
   meas tran icw avg i(vx) from=$&t0 to=$&t1
@@ -53,11 +53,11 @@ while k < 40
   let k = k + 1
 end
 let baseline = mean(ic[16,23])
-let ramp = mean(ic[26,31])
-let plateau = mean(ic[34,39])
+let ramp = mean(ic[26,37])
+let plateau = mean(ic[48,55])
 let offset_na = baseline * 1e9
 let ramp_error_pct = 100 * (ramp - baseline - 2.5u) / 2.5u
-let gain_difference_pct = 100 * (plateau - baseline) / 20u
+let gain_difference_pct = 100 * (plateau - baseline) / 40u
 print offset_na ramp_error_pct gain_difference_pct
 .endc
 .end

@@ -11,6 +11,8 @@ TRAINS = {
     # name: (peak time in ns, amplitude in V) for each pulse
     "pulse_train": [(3617.0, 0.15), (4606.25, 0.25), (5615.0, 0.4)],
     "hold_pulse": [(1117.0, 0.4)],
+    # unit pulses at eight phases of the 25 ns clock, scaled by the phase sweep
+    "phase_train": [(3600.0 + 1003.125 * k, 1.0) for k in range(8)],
 }
 
 
@@ -49,7 +51,8 @@ def main():
     parser.add_argument("folder", nargs="?", default="tests/cases")
     args = parser.parse_args()
     for name, pulses in TRAINS.items():
-        print(write(name, pulses, args.folder))
+        end_ns = max(8000, math.ceil(max(peak for peak, _ in pulses) + 1000))
+        print(write(name, pulses, args.folder, end_ns))
 
 
 if __name__ == "__main__":

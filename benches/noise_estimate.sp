@@ -19,11 +19,12 @@ rsrc src vin 1k
 vbl vbl 0 0.7
 vcal cal 0 0
 vcalb cal_b 0 {vdd}
+vrstn rst_n 0 {vdd}
 
 * FRONT END WITH CELL A TRACKING
 * Cell B's gate switch is closed as well, so its memory node has a DC path; with
 * no input switch it carries no current and adds no noise to cell A.
-xgm vdd 0 ibgm vin vbl vi in cal cal_b gm_stage
+xgm vdd 0 ibgm vin vbl vi in cal cal_b rst_n gm_stage
 xdl vdd 0 ibdl in x pin on off on off on off off on off on off on off on off delay_line
 von on 0 {vdd}
 voff off 0 0
@@ -35,14 +36,30 @@ vpin pin 0 0.9
 op
 ac lin 1 1k 1k
 let gain = abs(v(xdl.ga))
-noise v(xdl.ga) vsrc dec 20 1k 20G
-setplot noise2
+
+* HELD NOISE BELOW 2 GHZ
+* A decision takes the difference of two samples one period apart, whose
+* variance weights the spectrum by 4 sin^2(pi f T). The grid of 0.25 MHz
+* resolves that weight, which repeats every 40 MHz.
+noise v(xdl.ga) vsrc lin 8000 0.25meg 2G
+setplot noise1
+let f = frequency
+let s2 = onoise_spectrum * onoise_spectrum
+let w = 4 * sin(pi * f * 25n) * sin(pi * f * 25n)
+let df = f[1] - f[0]
+let held_low = mean(s2) * length(s2) * df
+let diff_low = mean(s2 * w) * length(s2) * df
+
+* HELD NOISE ABOVE 2 GHZ
+* There the weight averages to 2.
+noise v(xdl.ga) vsrc dec 20 2G 20G
+setplot noise4
+let held_high = onoise_total * onoise_total
 
 * PER SAMPLE AND PER DECISION
-* The memory gate holds the whole noise band at the switch opening, referred to the
-* input by the low-frequency gain; a decision takes the difference of two samples.
-let noise_sample_mv = 1000 * onoise_total / ac1.gain
-let noise_decision_mv = sqrt(2) * noise_sample_mv
+* Referred to the input by the low-frequency gain to the memory gate.
+let noise_sample_mv = 1000 * sqrt(noise1.held_low + held_high) / ac1.gain
+let noise_decision_mv = 1000 * sqrt(noise1.diff_low + 2 * held_high) / ac1.gain
 let gain_mv_per_mv = ac1.gain
 print gain_mv_per_mv noise_sample_mv noise_decision_mv
 .endc

@@ -61,6 +61,8 @@ meas tran code4 find v(xdut.c4) at=3000n
 let code = (code0 + 2*code1 + 4*code2 + 8*code3 + 16*code4) / (2*vh)
 
 * PULSES
+* Counts come from mean times length, which is not an exact integer, so they are
+* compared to within a half.
 let peaks = vector(3)
 let peaks[0] = 3617n
 let peaks[1] = 4606.25n
@@ -86,7 +88,7 @@ while k < 3
   meas tran held find v(xro.xstage.hold) at=$&tq
   let err = abs(held - top)
   let amp_ok = abs(held - 0.7 - amps[k]) lt (0.1 * amps[k])
-  let good = good + (n eq 1) * amp_ok
+  let good = good + (abs(n - 1) lt 0.5) * amp_ok
   let flag_delay_ns = valid * (tf - tp) / 1n + (1 - valid) * 1000
   print flag_delay_ns
   if k eq 0
@@ -101,7 +103,7 @@ while k < 3
   end
   let k = k + 1
 end
-let captured = good * (inside eq flags)
+let captured = good * (abs(inside - flags) lt 0.5)
 
 * POWER
 let p = -i(vdd) * v(vdd)

@@ -30,6 +30,11 @@ xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
 xro vdd vbench 0 flag vout clr readout_stage
 
 .save v(flag) v(cal_done) v(vdd) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
+* Device currents of the transconductor, which stays a schematic, for the cell
+* current on the baseline.
+.save @m.xdut.xgm.xf2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xgm.xb3.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xgm.xj1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xj2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xgm.xj3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xj4.msky130_fd_pr__nfet_01v8[id]
 * Gear with a tight charge tolerance; a 0.2 ns step cap keeps the core offset
 * within 1 nA of a run at 0.05 ns (schematic, tt).
 .options method=gear chgtol=1e-13 reltol=1e-4
@@ -61,6 +66,18 @@ meas tran code2 find v(xdut.c2) at=7500n
 meas tran code3 find v(xdut.c3) at=7500n
 meas tran code4 find v(xdut.c4) at=7500n
 let code = (code0 + 2*code1 + 4*code2 + 8*code3 + 16*code4) / (2*vh)
-print false_flags code baseline_clocks
+
+* CELL CURRENT ON THE BASELINE
+* Flip mirror and bias source less J, at CAL_DONE and 5 us later, so a J gate
+* still settling from reset shows as a difference.
+let icell = abs(@m.xdut.xgm.xf2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xgm.xb3.msky130_fd_pr__pfet_01v8_lvt[id]) - @m.xdut.xgm.xj1.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xgm.xj2.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xgm.xj3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xgm.xj4.msky130_fd_pr__nfet_01v8[id]
+let t2 = tdone + 100n
+let t3 = tdone + 5u
+let t4 = t3 + 100n
+meas tran cell_done avg icell from=$&tdone to=$&t2
+meas tran cell_later avg icell from=$&t3 to=$&t4
+let cell_ua_done = cell_done * 1e6
+let cell_ua_later = cell_later * 1e6
+print false_flags code baseline_clocks cell_ua_done cell_ua_later
 .endc
 .end

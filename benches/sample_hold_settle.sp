@@ -44,7 +44,11 @@ vsel sel 0 0
 vselb sel_b 0 {vdd}
 
 * DEVICE AND LOAD
+* Capacitor A floats until the first window, so its start is set to 0.7 V.
+* Left to the operating point, junction leakage decides it, and above
+* 0.95 V the time constant below has no rising edge to measure.
 xdut vdd 0 vi bufin sa sa_b sb sb_b sel sel_b sel sel_b fol fol_b sample_hold
+.ic v(xdut.ca)=0.7
 xbuf vdd 0 ibuf bufin vout vout readout_buffer
 xstage vdd 0 vout vdd 0 sampling_stage
 

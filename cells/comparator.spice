@@ -1,12 +1,15 @@
 .subckt comparator VDD VSS IB X RST RST_B OUT
 
 * BIAS
-xnb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode for the 10 uA from the bias block
+xnba IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode for the 10 uA from the bias block, w=4 drawn as two units of the size of xnm
+xnbb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second unit
 xnm PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half copy, 5 uA into the PMOS diode
 xpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS diode, 5 uA
 
 * FIRST STAGE
-xp1 A1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 15 uA, the largest share because X is the slowest node
+xp1a A1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 15 uA, the largest share because X is the slowest node, w=6 drawn as three units of the size of xp2
+xp1b A1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1c A1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1 A1 X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L sets X near 0.84 V at 15 uA, short L keeps the gate load on X small
 
 * Both halves of the transmission gate have half-size dummies on each side.
@@ -19,7 +22,6 @@ xs1nx X RST_B X VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.16 as=0.16 pd
 xs1px X RST X VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ X side, half size
 xs1na A1 RST_B A1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ A1 side, half size
 xs1pa A1 RST A1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ A1 side, half size
-cw1 A1 VSS 3f  $ wire load and coupling capacitor plate
 
 * SECOND STAGE
 xcc A1 G2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ about 8 fF, twice the gate load of M2

@@ -1,4 +1,4 @@
-.subckt gm_stage VDD VSS IB VIN VBL VI IN CAL CAL_B
+.subckt gm_stage VDD VSS IB VIN VBL VI IN CAL CAL_B RST_N
 * INPUT SWITCH
 xsn1 VIN CAL_B VI VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt and wide; at w=4 the gate had 3.2 kOhm near 0.85 V at ss_cold, and VI settled late after each hold capacitor connected
 xsp1 VIN CAL VI VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ p side twice as wide
@@ -16,27 +16,47 @@ xg4 FD VI S4 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 
 xr4 S4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40
 
 * FLIP MIRROR
-xf1 FD FD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide so that the diode takes under 0.87 V at 70 uA, ss_cold
-xf2 IN FD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ sources I0 + Gm*v into the delay line
+xf1 FD FD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ l=1, since at l=0.5 the output gave 1.6 times the diode current; under 0.87 V at the ss_cold peak
+xf2 IN FD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=1 ad=32.5 as=32.5 pd=224.58 ps=224.58  $ 1.4 times the diode, so Gm into the delay line is near 100 uS
 
 * REPLICA ON VBL
 xgr RD VBL SR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one unit, a quarter of the main stage
 xrr SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40
-xfr1 RD RD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ a quarter of the flip diode
-xfr2 JD RD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xj0 JD JD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ J diode
-xj1 IN JD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies sink J = I0
-xj2 IN JD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xj3 IN JD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xj4 IN JD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfr1 RD RD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ a quarter of the flip diode
+xfr2 JD RD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ 1.4 times, as the flip mirror
+
+* J SINK
+* J takes its gate from the replica through a low-pass near 2 MHz. Slower noise
+* is common to two samples one period apart and cancels in I_C. The resistor is
+* shorted while RST_N is low, so J has settled when calibration starts. The
+* replica's few uA charge the capacitor in under 100 ns in reset, which bounds it.
+xj0 JD JD JS0 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ J diode
+xjr0 JS0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50  $ 40 kOhm, sized at the ff_hot baseline so that J stays saturated
+xjf JD JG VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ about 160 kOhm
+xjc JG VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, corner near 2 MHz
+xjs JD RST_B JG VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ shorts the filter in reset
+xri RST_B RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrp RST_B RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xj1 IN JG JS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies sink J = 1.4 I0
+xjr1 JS1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xj2 IN JG JS2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjr2 JS2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xj3 IN JG JS3 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjr3 JS3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xj4 IN JG JS4 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjr4 JS4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
 * CELL BIAS
 xb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 uA from the bias block
 xb1 PC IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2 PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb3 IN PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the few uA that the cells carry on the baseline
+xbf PC PCF VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ low-pass near 2 MHz on the bias gate, like J, so the bias chain's noise cancels in I_C
+xbc PCF VDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF
+xbs PC RST_N PCF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ shorts the filter in reset
+xb3 IN PCF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 ad=0.35 as=0.35 pd=2.78 ps=2.78  $ about 3 uA, with the flip output's excess over J the cells carry 5 to 12 uA on the baseline
 
 * WIRE LOADS
 cw_vi VI VSS 30f  $ wire load, input to the transconductor and the hold
 cw_in IN VSS 20f  $ wire load, delay line input
+cw_jg JG VSS 5f  $ wire load, J gates
 .ends

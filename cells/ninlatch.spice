@@ -3,7 +3,7 @@
 xbias VDD VSS IBIAS IB_GM IB_DL IB_PM IB_DAC IB_CMP IB_BUF bias
 
 * CURRENT-MODE CORE
-xgm VDD VSS IB_GM VIN VBL VI IN CAL CAL_B gm_stage
+xgm VDD VSS IB_GM VIN VBL VI IN CAL CAL_B RST_N gm_stage
 xdl VDD VSS IB_DL IN X PIN AG AG_B BG BG_B AIN BIN AX AX_B BX BX_B AP AP_B BP BP_B DUM delay_line
 xpm VDD VSS IB_PM PIN X PX PX_B PD PD_B path_mirrors
 xdac VDD VSS IB_DAC X C0 C1 C2 C3 C4 level_dac

@@ -1,9 +1,9 @@
 .subckt path_mirrors VDD VSS IB PIN X PX PX_B PD PD_B
 * NEWEST SAMPLE MIRROR
 xm1 P1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ input; lvt for headroom, small so that the mirror pole is near 1 ns
-xc1 PG PCAS P1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low-voltage cascode, gate of xm1 taken below it
+xc1 PG PCAS P1 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74  $ low-voltage cascode at a quarter of the mirror's density, so its V_SG grows with half the mirror's overdrive
 xm2 P2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ output, equal to xm1
-xc2 POUT PCAS P2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ holds xm2 at the drain voltage of xm1
+xc2 POUT PCAS P2 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74  $ holds xm2 at the drain voltage of xm1; four fingers keep the drain small on X
 
 * INPUT LEVEL
 xcg PG VNG PIN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ common gate; holds PIN near the tracking level of a cell, so the rotation moves little charge
@@ -16,11 +16,14 @@ xsdp POUT PD_B DMP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xdm DMP DMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ dump, keeps the output cascode saturated
 
 * BIAS
+* The cascode gate sits a fixed step below the mirror gate, so xm1 keeps a
+* drain-source voltage that grows with its overdrive and stays saturated from the
+* ff_hot baseline to the ss_cold peak. The step's current is fed into PG by its
+* own source, so the mirror carries the cell current alone.
 xb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 uA from the bias block
-xb1 PCAS IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbd PCAS PCAS PR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ V_SG of the cascode type at 5 uA
-xrb VDD PR VSS sky130_fd_pr__res_high_po w=0.35 l=80  $ about 0.4 V over the mirror drains
-xcp PCAS VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 0.2 pF, steadies PCAS
+xrs PG PCAS VSS sky130_fd_pr__res_high_po w=0.35 l=90  $ about 72 kOhm, a step of 0.18 V
+xb1 PCAS IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA through the step
+xb8 PG PBN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA into PG for the step
 xb2 VNG VNG VN1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ two lvt diodes, VNG near twice V_GS
 xb3 VN1 VN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xb4 VNG PBN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA into the diode stack

@@ -27,13 +27,4 @@ xslbp CB SELB_B BUF_IN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 xfn VI FOL BUF_IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only the buffer input to move, about 0.1 pF
 xfp VI FOL_B BUF_IN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE LOADS
-cw_ca CA VSS 5f  $ wire load, capacitor A to its switches
-cw_cb CB VSS 5f  $ wire load, capacitor B to its switches
-cw_buf BUF_IN VSS 10f  $ wire load, selects to the buffer input
-* The held nodes are routed with a VSS shield next to VI; what is left is
-* taken as 0.5 fF each, 0.2 mV on a 0.4 V fall of VI.
-cw_cav CA VI 0.5f  $ wire load, coupling of capacitor A to VI
-cw_cbv CB VI 0.5f  $ wire load, coupling of capacitor B to VI
-cw_bv BUF_IN VI 0.5f  $ wire load, coupling of the buffer input to VI
 .ends

@@ -1,0 +1,89 @@
+Whole channel: eight pulses of one amplitude at eight phases of the clock
+.include ../cells/ninlatch.spice
+.include sampling_stage.spice
+.include readout_stage.spice
+.include ../tests/cases/phase_train.spice
+
+* SUPPLIES AND BIAS
+vdd vdd 0 pwl(0 0 50n {vdd})
+vbench vbench 0 {vdd}
+vref ref 0 1.2
+xrref ref rs 0 sky130_fd_pr__res_high_po w=0.69 l=254
+vsense rs 0 0
+fib vdd ibias vsense 1
+
+* CLOCK AND RESET
+vclk clkraw 0 pulse(0 {vdd} 0 0.1n 0.1n 12.4n 25n)
+xclk clkraw 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+vrst rst_n 0 pwl(0 0 200n 0 200.2n {vdd})
+
+* INPUT
+* Unit pulses scaled to the amplitude under test, peaks 1003.125 ns apart, so
+* each falls 3.125 ns later in the clock period than the one before.
+xunit unit 0 phase_train
+bsrc src 0 v = 0.7 + {amp} * (v(unit) - 0.7)
+rsrc src vin 1k
+vbl vbl 0 0.7
+
+* CHANNEL
+xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
+
+* READOUT
+xro vdd vbench 0 flag vout clr readout_stage
+
+.save v(src) v(flag) v(xro.xstage.hold) v(vdd)
+* Gear with a tight charge tolerance, as in the pulse bench.
+.options method=gear chgtol=1e-13 reltol=1e-4
+.tran 0.1n 11400n 0 0.2n
+
+.control
+* ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its default.
+set xtrtol=7
+run
+
+* FLAG EDGES
+let vh = v(vdd)[length(v(vdd)) - 1] / 2
+let f = v(flag) gt vh
+let m = length(f) - 1
+let e = f[1,m] gt f[0,m-1]
+let te = time[1,m]
+let stray = e * (te gt 200n)
+let flags = mean(stray) * length(stray)
+
+* PULSES
+* A capture holds exactly one flag and a held amplitude within 10%. The margin is
+* the limit of 2% of the amplitude plus 2 mV less the error.
+let limit_mv = 1000 * (0.02 * amp + 2m)
+let good = 0
+let inside = 0
+let worst_error_mv = 0
+let worst_delay_ns = 0
+let min_margin_mv = 1000
+let k = 0
+while k < 8
+  let tp = 3600n + k * 1003.125n
+  let t0 = tp - 300n
+  let t1 = tp + 400n
+  meas tran top max v(src) from=$&t0 to=$&t1
+  let w = e * (te gt t0) * (te lt t1)
+  let n = mean(w) * length(w)
+  let inside = inside + n
+  let tf = vecmin(w * te + (1 - w))
+  let valid = n gt 0
+  let tq = valid * (tf + 250n) + (1 - valid) * t1
+  meas tran held find v(xro.xstage.hold) at=$&tq
+  let err_mv = abs(held - top) * 1000
+  let delay_ns = valid * (tf - tp) / 1n + (1 - valid) * 1000
+  let amp_ok = abs(held - 0.7 - amp) lt (0.1 * amp)
+  let good = good + (abs(n - 1) lt 0.5) * amp_ok
+  let margin = limit_mv - err_mv
+  let min_margin_mv = min_margin_mv * (min_margin_mv le margin) + margin * (margin lt min_margin_mv)
+  let worst_error_mv = worst_error_mv * (worst_error_mv ge err_mv) + err_mv * (err_mv gt worst_error_mv)
+  let worst_delay_ns = worst_delay_ns * (worst_delay_ns ge delay_ns) + delay_ns * (delay_ns gt worst_delay_ns)
+  echo "phase $&k: error $&err_mv mV, flag $&delay_ns ns"
+  let k = k + 1
+end
+let captured = good * (abs(inside - flags) lt 0.5)
+print captured worst_error_mv min_margin_mv worst_delay_ns limit_mv flags
+.endc
+.end
