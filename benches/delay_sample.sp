@@ -1,5 +1,6 @@
 Delay line: held current of each path against the input
 .include ../cells/bias.spice
+.include ../cells/phase_gen.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 Input noise per decision, an estimate from .noise on a tracking cell
 .include ../cells/bias.spice
+.include ../cells/gm_stage.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
