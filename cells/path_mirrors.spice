@@ -1,12 +1,14 @@
 .subckt path_mirrors VDD VSS IB PIN X PX PX_B PD PD_B
 * NEWEST SAMPLE MIRROR
-xm1 P1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ input; lvt for headroom, small so that the mirror pole is near 1 ns
+xm1a P1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ input; lvt for headroom, small so that the mirror pole is near 1 ns; w=12 drawn as two units, common centroid with xm2
+xm1b P1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc1 PG PCAS P1 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74  $ low-voltage cascode at a quarter of the mirror's density, so its V_SG grows with half the mirror's overdrive
-xm2 P2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ output, equal to xm1
+xm2a P2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ output, equal to xm1
+xm2b P2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc2 POUT PCAS P2 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74  $ holds xm2 at the drain voltage of xm1; four fingers keep the drain small on X
 
 * INPUT LEVEL
-xcg PG VNG PIN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ common gate; holds PIN near the tracking level of a cell, so the rotation moves little charge
+xcg PG VNG PIN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ common gate; holds PIN near the tracking level of a cell, so the rotation moves little charge; two 10 um fingers, drain in the middle
 
 * STEERING
 xsxn POUT PX X VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ to X from the rotation to the latch
@@ -30,8 +32,4 @@ xb4 VNG PBN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xb5 PBN PBN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb6 PBN IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcn VNG VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 0.2 pF, steadies VNG
-
-* WIRE LOADS
-cw_pout POUT VSS 5f  $ wire load, mirror output
-cw_pg PG VSS 5f  $ wire load, mirror gates
 .ends

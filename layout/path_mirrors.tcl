@@ -1,0 +1,568 @@
+# SET-UP
+set cell path_mirrors
+file delete -force $cell.mag $cell.gds
+load $cell -silent
+box values 0 0 0 0
+
+# DRAWING HELPERS
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.4
+    square metal3 $x $y 0.5
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.5
+    square metal4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
+# Tap ring on a centre line, with contacts, li and metal1 all round. The
+# contact strips stop short of the corners as in the generated rings.
+proc ring {type x1 y1 x2 y2} {
+    set diff [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$type eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    foreach layer [list $diff locali] {
+        hwire $layer $y1 [expr {$x1 - 0.085}] [expr {$x2 + 0.085}] 0.17
+        hwire $layer $y2 [expr {$x1 - 0.085}] [expr {$x2 + 0.085}] 0.17
+        vwire $layer $x1 [expr {$y1 - 0.085}] [expr {$y2 + 0.085}] 0.17
+        vwire $layer $x2 [expr {$y1 - 0.085}] [expr {$y2 + 0.085}] 0.17
+    }
+    hwire $contact $y1 [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] 0.17
+    hwire $contact $y2 [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] 0.17
+    vwire $contact $x1 [expr {$y1 + 0.4}] [expr {$y2 - 0.4}] 0.17
+    vwire $contact $x2 [expr {$y1 + 0.4}] [expr {$y2 - 0.4}] 0.17
+    foreach layer {viali metal1} width {0.17 0.3} {
+        set half [expr {$width / 2.0}]
+        hwire $layer $y1 [expr {$x1 - $half}] [expr {$x2 + $half}] $width
+        hwire $layer $y2 [expr {$x1 - $half}] [expr {$x2 + $half}] $width
+        vwire $layer $x1 [expr {$y1 - $half}] [expr {$y2 + $half}] $width
+        vwire $layer $x2 [expr {$y1 - $half}] [expr {$y2 + $half}] $width
+    }
+}
+
+# DEVICES
+# A device is placed by its centre. pad names the side of the gate contact and
+# ring the side of the guard ring that carries metal1, or none for a bare
+# device. w is the width of one finger. Offsets are those of the generated
+# cells.
+proc device {name model w l nf x y pad ring} {
+    global dev
+    set type [string index $model 0]
+    set params [list w $w l $l nf $nf m 1 full_metal 1]
+    if {$pad eq "top"} {
+        lappend params topc 1 botc 0
+    } else {
+        lappend params topc 0 botc 1
+    }
+    switch $ring {
+        top {lappend params guard 1 viagt 100 viagb 0}
+        bottom {lappend params guard 1 viagb 100 viagt 0}
+        none {lappend params guard 0}
+    }
+    box values 0 0 0 0
+    set unit [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
+    getcell $unit child 0 0 parent [um $x] [um $y]
+
+    set s [expr {$pad eq "top" ? 1 : -1}]
+    if {$type eq "n"} {
+        set shift 0.155
+        set inner 0.005
+        set metal 0.515
+        set padhalf [expr {max($l / 2.0 - 0.02, 0.145)}]
+    } else {
+        set shift 0.18
+        set inner 0.025
+        set metal 0.54
+        set padhalf [expr {max($l / 2.0 - 0.02, 0.155)}]
+    }
+    set half [expr {$nf * $l / 2.0 + 0.145 * ($nf + 1)}]
+    set dev($name,x) $x
+    set dev($name,y) $y
+    set dev($name,s) $s
+    set dev($name,bottom) [expr {$y - $w / 2.0 - $s * $shift}]
+    set dev($name,top) [expr {$y + $w / 2.0 - $s * $shift}]
+    set dev($name,strips) {}
+    set dev($name,pads) {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend dev($name,strips) [expr {$x - $half + 0.145 + $k * ($l + 0.29)}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend dev($name,pads) [expr {$x - $half + 0.29 + $l / 2.0 + $k * ($l + 0.29)}]
+    }
+    set dev($name,padhalf) $padhalf
+    set dev($name,padin) [expr {$y + $s * ($w / 2.0 + $inner)}]
+    set dev($name,padout) [expr {$y + $s * ($w / 2.0 + $inner + 0.23)}]
+    set dev($name,edge) [expr {$half + 0.51}]
+    if {$ring ne "none"} {
+        set r [expr {$ring eq "top" ? 1 : -1}]
+        set dev($name,metal) [expr {$y + $r * ($w / 2.0 + $metal + 0.115)}]
+    }
+}
+
+proc strip {name k} {
+    global dev
+    return [lindex $dev($name,strips) $k]
+}
+
+# Strip k drawn on to y, past either end of the diffusion.
+proc extend {name k y} {
+    global dev
+    set x [strip $name $k]
+    set y1 [expr {min($y, $dev($name,bottom))}]
+    set y2 [expr {max($y, $dev($name,top))}]
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+# Via on strip k, 0.2 um inside the end named; returns its centre.
+proc stripvia {name k end} {
+    global dev
+    set x [strip $name $k]
+    if {$end eq "top"} {
+        set y [expr {$dev($name,top) - 0.2}]
+    } else {
+        set y [expr {$dev($name,bottom) + 0.2}]
+    }
+    via1 $x $y
+    return [list $x $y]
+}
+
+# Via on a gate pad, kept on its outer side, clear of the strip ends.
+proc gatevia {name {x ""}} {
+    global dev
+    if {$x eq ""} {
+        set x $dev($name,x)
+    }
+    set y [expr {$dev($name,padin) + $dev($name,s) * 0.16}]
+    via1 $x $y
+    return [list $x $y]
+}
+
+# Metal1 over every gate pad of a device, from x1 to x2.
+proc padbar {name x1 x2} {
+    global dev
+    rect metal1 $x1 $dev($name,padin) $x2 $dev($name,padout)
+}
+
+# Diode: the pad joined to strip k across the gap beside it.
+proc diode {name k} {
+    global dev
+    set x [strip $name $k]
+    set pad [lindex $dev($name,pads) [expr {min($k, [llength $dev($name,pads)] - 1)}]]
+    if {$dev($name,s) > 0} {
+        set y1 $dev($name,top)
+    } else {
+        set y1 $dev($name,bottom)
+    }
+    set x1 [expr {$x < $pad ? $x - 0.115 : $pad}]
+    set x2 [expr {$x < $pad ? $pad : $x + 0.115}]
+    rect metal1 $x1 $y1 $x2 $dev($name,padout)
+}
+
+# Strip k to the metal1 of its own ring.
+proc tie {name k} {
+    global dev
+    extend $name $k $dev($name,metal)
+}
+
+# Ring metal1 taken down to the VSS rail by a strap at x.
+proc ground {name x} {
+    global dev vss_y
+    vwire metal1 $x $vss_y $dev($name,metal) 0.4
+}
+
+proc terminal {name layer x y index} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name center $layer
+    port make $index
+}
+
+# FLOOR PLAN
+set pitch 3.5                ;# column pitch of the mirror array
+set cascode_y 8.4            ;# centre of the cascode row
+set mirror_y [expr {$cascode_y + 12.2}]
+set rail_y 0                 ;# VDD rail of the lower rows
+set band_y -5.8              ;# steering joins between the switch rows
+set npad_y -6.2              ;# gate pads of the bias NMOS
+array set track {PG -3.9 PCAS -4.7 VNG -5.5}
+set vss_y -20.0
+set res_x 24.0
+set res_y 9.8
+set cap_x 33.1
+set cap_y -13.9
+
+# MIRROR ARRAY
+# Columns D A B B A D: A is xm1 over xc1, B is xm2 over xc2, D are dummies.
+# Each mirror unit is one 6 um finger and each cascode unit two 12 um
+# fingers, so every device has two units, mirrored about the array centre.
+set order {D A B B A D}
+for {set c 0} {$c < 6} {incr c} {
+    set x [expr {$c * $pitch}]
+    device m$c pfet_01v8_lvt 6 1 1 $x $mirror_y bottom none
+    device c$c pfet_01v8_lvt 12 1 2 $x $cascode_y bottom none
+    set column($c) $x
+}
+set x0 $column(0)
+set x5 $column(5)
+set ring_left [expr {$x0 - 2.035}]
+set ring_right [expr {$x5 + 2.035}]
+set ring_bottom [expr {$cascode_y - 7.6}]
+set ring_top [expr {$mirror_y + 3.78}]
+rect nwell [expr {$ring_left - 0.385}] [expr {$ring_bottom - 0.385}] \
+    [expr {$ring_right + 0.385}] [expr {$ring_top + 0.385}]
+ring n $ring_left $ring_bottom $ring_right $ring_top
+
+# Rows of the array
+set top_bar [expr {$cascode_y + 6.525}]    ;# joins the cascode sources
+set pg_bar [expr {$mirror_y - 3.21}]       ;# joins the mirror gates
+set p_bus(A) [expr {$cascode_y + 7.25}]    ;# P1 on metal3
+set p_bus(B) [expr {$cascode_y + 8.05}]    ;# P2 on metal3
+set pout_y [expr {$cascode_y - 6.9}]
+set pcas_bar [expr {$dev(c0,padin) - 0.185}]    ;# joins the cascode gates
+
+# MIRROR SOURCES AND DUMMIES
+# Every terminal of a dummy goes to VDD, through the ring side next to it.
+for {set c 0} {$c < 6} {incr c} {
+    extend m$c 0 $ring_top
+    if {[lindex $order $c] eq "D"} {
+        extend m$c 1 $ring_top
+        foreach k {0 1 2} {
+            extend c$c $k [expr {$top_bar + 0.175}]
+        }
+        set x $column($c)
+        set outer [expr {$c == 0 ? $ring_left : $ring_right}]
+        set inner [expr {$c == 0 ? 1 : -1}]
+        rect metal1 [expr {$x + $inner * 1.405}] [expr {$top_bar - 0.175}] $outer [expr {$top_bar + 0.175}]
+        rect metal1 [expr {$x + $inner * 1.125}] $dev(c$c,padout) $outer $dev(c$c,padin)
+        rect metal1 [expr {$x + $inner * 0.48}] $dev(m$c,padout) $outer $dev(m$c,padin)
+    }
+}
+
+# NETS P1 AND P2
+# The mirror drain drops on metal2 to a bar over the cascode sources; the two
+# units of each device meet on their metal3 bus.
+foreach c {1 2 3 4} {
+    set x $column($c)
+    set side [lindex $order $c]
+    extend c$c 0 [expr {$top_bar + 0.175}]
+    extend c$c 2 [expr {$top_bar + 0.175}]
+    rect metal1 [expr {$x - 1.405}] [expr {$top_bar - 0.175}] \
+        [expr {$x + 1.405}] [expr {$top_bar + 0.175}]
+    set xp [expr {$x + 0.645}]
+    via1 $xp [expr {$mirror_y + 0.18}]
+    via1 $xp $top_bar
+    vwire metal2 $xp $top_bar [expr {$mirror_y + 0.18}] 0.32
+    via2 $xp $p_bus($side)
+    lappend span($side) $xp
+}
+foreach side {A B} {
+    set xs [lsort -real $span($side)]
+    hwire metal3 $p_bus($side) [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] 0.5
+}
+
+# NET PG
+# The drains of xc1 rise to the bar that joins the mirror gates.
+rect metal1 [expr {$column(1) - 0.48}] [expr {$pg_bar - 0.19}] \
+    [expr {$column(4) + 0.48}] $dev(m1,padin)
+foreach c {1 4} {
+    lassign [stripvia c$c 1 top] x y
+    vwire metal2 $x $y $pg_bar 0.32
+    via1 $x $pg_bar
+}
+
+# NET PCAS
+rect metal1 [expr {$column(1) - 1.125}] [expr {$pcas_bar - 0.19}] [expr {$column(4) + 1.125}] $dev(c1,padin)
+
+# NET POUT
+# The drains of xc2 join below the gate bar and leave between the two
+# steering columns.
+set pout_x [expr {($column(2) + $column(3)) / 2.0}]
+foreach c {2 3} {
+    lassign [stripvia c$c 1 bottom] x y
+    vwire metal2 $x $y $pout_y 0.32
+}
+hwire metal2 $pout_y $column(2) $column(3) 0.32
+square metal2 $column(2) $pout_y 0.32
+square metal2 $column(3) $pout_y 0.32
+vwire metal2 $pout_x $band_y $pout_y 0.32
+
+# VDD RAIL
+# The PMOS of the lower rows hang from a rail that meets the array ring. One
+# n-well covers them and the array, so no narrow well or well gap is left.
+set p_left [expr {$ring_left - 0.385}]
+set p_right 25.4
+rect metal1 $p_left [expr {$rail_y - 0.15}] $p_right [expr {$ring_bottom + 0.15}]
+rect nwell $p_left $rail_y $p_right [expr {$ring_bottom - 0.3}]
+
+# STEERING SWITCHES
+# Column X (xsxp over xsxn) and column D (xsdp over xsdn) sit either side of
+# POUT. Their gates face away from the joins, so the lines of PX, PX_B, PD
+# and PD_B stay clear of POUT and X.
+set x_col [expr {$pout_x - 1.425}]
+set d_col [expr {$pout_x + 1.425}]
+device xsxp pfet_01v8_lvt 4 0.35 1 $x_col [expr {$rail_y - 2.655}] top top
+device xsdp pfet_01v8_lvt 4 0.35 1 $d_col [expr {$rail_y - 2.655}] top top
+device xsxn nfet_01v8_lvt 2 0.15 1 $x_col -7.8 bottom bottom
+device xsdn nfet_01v8_lvt 2 0.15 1 $d_col -7.8 bottom bottom
+device xdm nfet_01v8_lvt 8 1 1 [expr {$d_col + 3.675}] [expr {$band_y - 4.12}] top bottom
+
+set band_low [expr {$band_y - 0.115}]
+set band_high [expr {$band_y + 0.115}]
+foreach name {xsxp xsdp xsxn xsdn} {
+    foreach k {0 1} {
+        extend $name $k $band_y
+    }
+}
+
+# Net X on the left strips of column X
+set x_left [expr {[strip xsxp 0] - 0.115}]
+set x_right [expr {[strip xsxn 0] + 0.115}]
+rect metal1 $x_left $band_low $x_right $band_high
+
+# Net POUT between the columns
+rect metal1 [expr {[strip xsxn 1] - 0.115}] $band_low [expr {[strip xsdn 0] + 0.115}] $band_high
+via1 $pout_x $band_y
+
+# Net DMP from column D to the dump diode
+rect metal1 [expr {[strip xsdn 1] - 0.115}] $band_low \
+    [expr {$dev(xdm,x) + $dev(xdm,padhalf)}] $band_high
+extend xdm 0 $band_y
+tie xdm 1
+
+# SWITCH GATES
+# PX_B crosses over the VDD rail to the left edge, PD_B drops between
+# column D and the dump diode, and the NMOS gates drop straight down.
+set port_y [expr {$vss_y - 1.2}]
+set px_b_x [expr {$ring_left - 1.2}]
+set pd_b_x [expr {$d_col + 1.675}]
+lassign [gatevia xsxp] x y
+vwire metal2 $x $y [expr {$rail_y + 0.6}] 0.32
+hwire metal2 [expr {$rail_y + 0.6}] $px_b_x [expr {$x + 0.16}] 0.32
+vwire metal2 $px_b_x $port_y [expr {$rail_y + 0.76}] 0.32
+lassign [gatevia xsdp] x y
+hwire metal2 $y [expr {$x - 0.16}] [expr {$pd_b_x + 0.16}] 0.32
+vwire metal2 $pd_b_x $port_y [expr {$y + 0.16}] 0.32
+foreach name {xsxn xsdn} {
+    lassign [gatevia $name] x y
+    vwire metal2 $x $port_y $y 0.32
+    set gate_x($name) $x
+}
+
+# Well of the lower PMOS
+rect nwell [expr {$x_col - 1.155}] [expr {$rail_y - 5.575}] [expr {$d_col + 1.155}] $rail_y
+rect nwell [expr {$d_col + 1.155}] [expr {$rail_y - 3.575}] $p_right $rail_y
+
+# BIAS PMOS
+device xb5 pfet_01v8 2 2 1 14.85 [expr {$rail_y - 1.655}] bottom top
+device xb4 pfet_01v8 2 2 1 19.35 [expr {$rail_y - 1.655}] bottom top
+device xb8 pfet_01v8 1 2 1 23.35 [expr {$rail_y - 1.155}] bottom top
+tie xb5 0
+tie xb4 0
+tie xb8 1
+diode xb5 1
+
+# BIAS NMOS
+# Every gate pad sits on one line under the channel, and each ring is
+# strapped down to the VSS rail.
+proc nrow {name model w l nf x} {
+    global npad_y
+    device $name $model $w $l $nf $x [expr {$npad_y - $w / 2.0 - 0.12}] top bottom
+}
+nrow xcg nfet_01v8_lvt 10 0.5 2 17.995
+nrow xb3 nfet_01v8_lvt 2.5 0.5 1 21.39
+nrow xb2 nfet_01v8_lvt 2.5 0.5 1 24.39
+nrow xb6 nfet_01v8 1 2 1 28.14
+nrow xb0 nfet_01v8 1 2 1 32.64
+nrow xb1 nfet_01v8 1 4 1 38.14
+
+# NET PBN
+set pbn_y [expr {$dev(xb5,padin) - 0.21}]
+rect metal1 [expr {$dev(xb5,x) - 0.98}] [expr {$pbn_y - 0.2}] \
+    [expr {[strip xb6 1] + 0.2}] $dev(xb5,padin)
+rect metal1 [expr {$dev(xb8,x) - 0.25}] [expr {$pbn_y - 0.2}] \
+    [expr {$dev(xb8,x) + 0.25}] $dev(xb8,padin)
+lassign [stripvia xb6 1 bottom] x y
+vwire metal2 $x $y $pbn_y 0.32
+via1 $x $pbn_y
+
+# NET IB
+padbar xb6 [expr {$dev(xb6,x) - 0.98}] [expr {$dev(xb1,x) + 1.98}]
+diode xb0 1
+tie xb6 0
+tie xb0 0
+tie xb1 1
+
+# NETS VNG AND VN1
+diode xb3 1
+diode xb2 1
+tie xb3 0
+
+# VN1 bridge between the diodes
+set y [expr {$dev(xb3,y) - 0.5}]
+rect metal1 [expr {[strip xb3 1] - 0.115}] [expr {$y - 0.15}] [expr {[strip xb2 0] + 0.115}] [expr {$y + 0.15}]
+
+# COMMON GATE
+# The gate bar runs on past the first source strip, so the VNG via sits well
+# clear of the PG riser on the middle strip.
+set vng_x [expr {[strip xcg 0] - 0.1}]
+padbar xcg [expr {$vng_x - 0.16}] [expr {[lindex $dev(xcg,pads) 1] + 0.23}]
+set pin_low [stripvia xcg 0 bottom]
+set pin_high [stripvia xcg 2 bottom]
+set pin_y [lindex $pin_low 1]
+hwire metal2 $pin_y [lindex $pin_low 0] [lindex $pin_high 0] 0.32
+
+# CHANNEL
+# Metal2 risers from the rows and metal4 drops from above land on the metal3
+# tracks.
+proc riser {net x y} {
+    global track span
+    vwire metal2 $x $y $track($net) 0.32
+    via2 $x $track($net)
+    lappend span($net) $x
+}
+
+proc column4 {net x y} {
+    global track span
+    vwire metal4 $x $y $track($net) 0.4
+    via3 $x $track($net)
+    lappend span($net) $x
+}
+
+lassign [gatevia xcg $vng_x] x y
+riser VNG $x $y
+lassign [stripvia xcg 1 top] x y
+riser PG $x $y
+lassign [stripvia xb4 1 bottom] x y
+riser VNG $x $y
+lassign [stripvia xb8 0 bottom] x y
+riser PG $x $y
+lassign [gatevia xb2] x y
+riser VNG $x $y
+lassign [stripvia xb1 0 bottom] x y
+riser PCAS $x $y
+
+# STEP RESISTOR
+# Six 15.6 um legs in a snake extract as l = 90.09. Both ends are at the
+# bottom, PG on the left and PCAS on the right.
+box values 0 0 0 0
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w 0.35 l 15.6 nx 6 snake 1 guard 1 full_metal 1 viagb 100]
+getcell $unit child 0 0 parent [um $res_x] [um $res_y]
+
+# The generated ends are on li only, so mcon and metal1 are added here.
+foreach net {PG PCAS} dx {-2.075 2.075} {
+    set x [expr {$res_x + $dx}]
+    rect metal1 [expr {$x - 0.205}] [expr {$res_y - 7.8}] [expr {$x + 0.205}] [expr {$res_y - 5.64}]
+    rect viali [expr {$x - 0.115}] [expr {$res_y - 7.7}] [expr {$x + 0.115}] [expr {$res_y - 5.74}]
+    set res_pin($net) $x
+}
+
+# The array's PG bar leaves on metal3 and drops on metal4 past the resistor.
+set x $res_pin(PG)
+via2 $column(4) $pg_bar
+hwire metal3 $pg_bar [expr {$column(4) - 0.25}] [expr {$x + 0.25}] 0.5
+via3 $x $pg_bar
+stack $x [expr {$res_y - 5.84}]
+column4 PG $x $pg_bar
+
+# The PCAS bar leaves on metal2 under the resistor's PG end.
+set x $res_pin(PCAS)
+set y $pcas_bar
+via1 [expr {$column(4) + 0.8}] $y
+hwire metal2 $y [expr {$column(4) + 0.8}] [expr {$x + 0.16}] 0.32
+stack $x $y
+column4 PCAS $x $y
+
+# VNG CAPACITOR
+box values 0 0 0 0
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w 10 l 10 nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1 ccov 100]
+getcell $unit child 0 0 parent [um $cap_x] [um $cap_y]
+
+# Top plate up to the VNG track, bottom plate down to the VSS rail
+column4 VNG [expr {$cap_x - 5.1}] [expr {$cap_y + 4.5}]
+rect metal3 [expr {$cap_x - 1.0}] [expr {$vss_y - 0.25}] [expr {$cap_x + 1.0}] [expr {$cap_y - 5.0}]
+foreach dx {-0.5 0.5} {
+    via1 [expr {$cap_x + $dx}] $vss_y
+    via2 [expr {$cap_x + $dx}] $vss_y
+}
+
+# TRACKS
+foreach net {PG PCAS VNG} {
+    set xs [lsort -real $span($net)]
+    hwire metal3 $track($net) [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] 0.5
+}
+
+# VSS RAIL
+set v_left [expr {$px_b_x - 0.6}]
+set v_right [expr {$dev(xb1,x) + $dev(xb1,edge) + 0.4}]
+hwire metal1 $vss_y $v_left $v_right 0.6
+ground xsxn [expr {$x_col - 0.5}]
+ground xsdn [expr {$d_col + 0.5}]
+ground xdm $dev(xdm,x)
+ground xcg $dev(xcg,x)
+ground xb3 [expr {$dev(xb3,x) - 0.6}]
+ground xb2 [expr {$dev(xb2,x) + 0.6}]
+ground xb6 [expr {$dev(xb6,x) - 1.4}]
+ground xb0 [expr {$dev(xb0,x) - 1.4}]
+ground xb1 [expr {$dev(xb1,x) + 1.4}]
+
+# PORTS
+terminal VDD metal1 [expr {$p_left + 0.6}] [expr {$rail_y + 0.3}] 1
+terminal VSS metal1 $pout_x $vss_y 2
+terminal IB metal1 [expr {$dev(xb0,x) + 2.25}] [expr {($dev(xb0,padin) + $dev(xb0,padout)) / 2.0}] 3
+terminal PIN metal2 $dev(xcg,x) $pin_y 4
+terminal X metal1 [expr {($x_left + $x_right) / 2.0}] $band_y 5
+terminal PX metal2 $gate_x(xsxn) [expr {$port_y + 0.2}] 6
+terminal PX_B metal2 $px_b_x [expr {$port_y + 0.2}] 7
+terminal PD metal2 $gate_x(xsdn) [expr {$port_y + 0.2}] 8
+terminal PD_B metal2 $pd_b_x [expr {$port_y + 0.2}] 9
+
+# WRITE AND CHECK
+# The GDS is written before the DRC pass, because a gds write after it leaves
+# out the resistor implant (RPM, 86/20) and xrs then reads back as a plain
+# poly resistor.
+gds write $cell
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+drc count total
+quit -noprompt
