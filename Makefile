@@ -6,7 +6,7 @@ CORNER ?= tt
 
 STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice
 
-.PHONY: all rtl stimuli layout lint pytest test pulse noise phase mismatch crossings signoff clean
+.PHONY: all rtl stimuli layout plots lint pytest test pulse noise phase mismatch crossings signoff clean
 
 all: rtl stimuli
 
@@ -28,6 +28,10 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
+
+# The PNGs in doc/layout are written from these layouts by KLayout.
+plots: layout
+	klayout -zz -r layout/plot_layouts.py -rd gds=build/layout -rd out=doc/layout
 
 # GENERATED STIMULI
 stimuli: $(STIMULI)
@@ -69,7 +73,7 @@ phase: rtl stimuli
 
 mismatch: rtl
 	mkdir -p build/sweeps
-	$(SIGNOFF) sim $(SWEEPS) pulse --corner tt --samples 8 -j 8 --out build/sweeps/mismatch | tee build/sweeps/mismatch.log
+	$(SIGNOFF) sim $(SWEEPS) pulse --corner tt --samples 8 -j 4 --out build/sweeps/mismatch | tee build/sweeps/mismatch.log
 
 crossings: rtl
 	mkdir -p build/sweeps
