@@ -26,41 +26,11 @@ vc4 c4 0 {vdd}
 vc0 c0 0 0
 
 * TEST CURRENT
-* From 700 ns the current into X falls by 50 nA (1 LSB) a clock, from +1.5 to
-* -1.5 uA, in steps at the rising clock edges.
+* From 700 ns the current into X falls by 50 nA (1 LSB) every two clocks, from
+* +1.5 uA, so each level is seen with both cells as the newest sample.
 .param istart = 1.5u
 .param istep = 50n
-itest 0 x pwl(0 {istart} 700n {istart}
-+ 700.1n {istart-1*istep} 725n {istart-1*istep} 725.1n {istart-2*istep} 750n {istart-2*istep}
-+ 750.1n {istart-3*istep} 775n {istart-3*istep} 775.1n {istart-4*istep} 800n {istart-4*istep}
-+ 800.1n {istart-5*istep} 825n {istart-5*istep} 825.1n {istart-6*istep} 850n {istart-6*istep}
-+ 850.1n {istart-7*istep} 875n {istart-7*istep} 875.1n {istart-8*istep} 900n {istart-8*istep}
-+ 900.1n {istart-9*istep} 925n {istart-9*istep} 925.1n {istart-10*istep} 950n {istart-10*istep}
-+ 950.1n {istart-11*istep} 975n {istart-11*istep} 975.1n {istart-12*istep} 1000n {istart-12*istep}
-+ 1000.1n {istart-13*istep} 1025n {istart-13*istep} 1025.1n {istart-14*istep} 1050n {istart-14*istep}
-+ 1050.1n {istart-15*istep} 1075n {istart-15*istep} 1075.1n {istart-16*istep} 1100n {istart-16*istep}
-+ 1100.1n {istart-17*istep} 1125n {istart-17*istep} 1125.1n {istart-18*istep} 1150n {istart-18*istep}
-+ 1150.1n {istart-19*istep} 1175n {istart-19*istep} 1175.1n {istart-20*istep} 1200n {istart-20*istep}
-+ 1200.1n {istart-21*istep} 1225n {istart-21*istep} 1225.1n {istart-22*istep} 1250n {istart-22*istep}
-+ 1250.1n {istart-23*istep} 1275n {istart-23*istep} 1275.1n {istart-24*istep} 1300n {istart-24*istep}
-+ 1300.1n {istart-25*istep} 1325n {istart-25*istep} 1325.1n {istart-26*istep} 1350n {istart-26*istep}
-+ 1350.1n {istart-27*istep} 1375n {istart-27*istep} 1375.1n {istart-28*istep} 1400n {istart-28*istep}
-+ 1400.1n {istart-29*istep} 1425n {istart-29*istep} 1425.1n {istart-30*istep} 1450n {istart-30*istep}
-+ 1450.1n {istart-31*istep} 1475n {istart-31*istep} 1475.1n {istart-32*istep} 1500n {istart-32*istep}
-+ 1500.1n {istart-33*istep} 1525n {istart-33*istep} 1525.1n {istart-34*istep} 1550n {istart-34*istep}
-+ 1550.1n {istart-35*istep} 1575n {istart-35*istep} 1575.1n {istart-36*istep} 1600n {istart-36*istep}
-+ 1600.1n {istart-37*istep} 1625n {istart-37*istep} 1625.1n {istart-38*istep} 1650n {istart-38*istep}
-+ 1650.1n {istart-39*istep} 1675n {istart-39*istep} 1675.1n {istart-40*istep} 1700n {istart-40*istep}
-+ 1700.1n {istart-41*istep} 1725n {istart-41*istep} 1725.1n {istart-42*istep} 1750n {istart-42*istep}
-+ 1750.1n {istart-43*istep} 1775n {istart-43*istep} 1775.1n {istart-44*istep} 1800n {istart-44*istep}
-+ 1800.1n {istart-45*istep} 1825n {istart-45*istep} 1825.1n {istart-46*istep} 1850n {istart-46*istep}
-+ 1850.1n {istart-47*istep} 1875n {istart-47*istep} 1875.1n {istart-48*istep} 1900n {istart-48*istep}
-+ 1900.1n {istart-49*istep} 1925n {istart-49*istep} 1925.1n {istart-50*istep} 1950n {istart-50*istep}
-+ 1950.1n {istart-51*istep} 1975n {istart-51*istep} 1975.1n {istart-52*istep} 2000n {istart-52*istep}
-+ 2000.1n {istart-53*istep} 2025n {istart-53*istep} 2025.1n {istart-54*istep} 2050n {istart-54*istep}
-+ 2050.1n {istart-55*istep} 2075n {istart-55*istep} 2075.1n {istart-56*istep} 2100n {istart-56*istep}
-+ 2100.1n {istart-57*istep} 2125n {istart-57*istep} 2125.1n {istart-58*istep} 2150n {istart-58*istep}
-+ 2150.1n {istart-59*istep} 2175n {istart-59*istep} 2175.1n {istart-60*istep})
+btest 0 x i = {istart} - {istep} * (time > 700n) * (floor((time - 700n) / 50n) + 1)
 
 * FRONT END, CORE AND COMPARATOR
 xgm vdd 0 ibgm vin vbl vi in cal cal_b rst_n gm_stage
@@ -74,29 +44,40 @@ xrl cb cmp 0 0 vdd vdd rise sky130_fd_sc_hd__dfxtp_1
 .save v(rise) v(vdd)
 * Gear with a tight charge tolerance, as in the channel benches.
 .options method=gear chgtol=1e-13 reltol=1e-4
-.tran 0.1n 2200n 0 0.2n
+.tran 0.1n 3700n 0 0.2n
 
 .control
 run
 
-* FIRST QUIET CLOCK
-* RISE is latched at the middle of each period, so clock k of the ramp is read
-* at 712.5 + 25 k ns plus the latch delay.
+* FIRST QUIET LEVEL
+* RISE is latched at the middle of each period. A level is quiet when RISE stays
+* low on both of its clocks, as the calibration's 16 clocks demand; the first
+* level with one quiet clock shows how far the two rotations differ.
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-let first = -1
+let both = -1
+let either = -1
 let k = 0
 while k < 60
-  let tq = 700n + k * 25n + 20n
-  meas tran rk find v(rise) at=$&tq
-  if (rk lt half) and (first lt 0)
-    let first = k
+  let ta = 700n + k * 50n + 20n
+  let tb = ta + 25n
+  meas tran ra find v(rise) at=$&ta
+  meas tran rb find v(rise) at=$&tb
+  if (ra lt half) and (rb lt half) and (both lt 0)
+    let both = k
+  end
+  if ((ra lt half) or (rb lt half)) and (either lt 0)
+    let either = k
   end
   let k = k + 1
 end
+
 * offset_na is the net current into X at code 16, so the smallest quiet code is
-* 16 plus that current in LSB.
-let offset_na = (first - 30) * 50 + 25
+* 16 plus that current in LSB. A level that is never quiet reads as 60.
+let both = both + 61 * (both lt 0)
+let either = either + 61 * (either lt 0)
+let offset_na = (both - 30) * 50 + 25
 let trip_code = 16 + offset_na / 50
-print first offset_na trip_code
+let rotation_lsb = both - either
+print both either offset_na trip_code rotation_lsb
 .endc
 .end

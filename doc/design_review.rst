@@ -3,8 +3,11 @@ Design review
 
 The channel plan was reviewed before design work by reading and arithmetic on the exact
 CR-RC4 pulse, without simulation, and a second reading of the plan against the
-specification added one case. The plan carries every fix below. No limit was eased.
-Where a fix is not in the circuit yet, the table says so and the case stands in
+specification added one case (R1 to R12 and H1). The first cut was then run outside its
+own benches, at other clock phases and amplitudes and over mismatch seeds, and the
+revision of the plan that answers those runs was read once more by a reviewer who had
+no part in it (S1 to S9). The plan carries every fix below. No limit was eased. Where a
+fix is not in the circuit yet, the table says so and the case stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -58,9 +61,8 @@ Where a fix is not in the circuit yet, the table says so and the case stands in
      - Decision noise near 0.43 mV rms makes 2 LSB of margin only 2.3 sigma.
      - Serious
      - Degenerate the flip mirror and J, aim at 0.35 mV rms, ARM after three RISE.
-     - Noise bench (``.noise``, an estimate). ARM after three RISE is in flag_logic. The
-       estimate is 2.3 mV rms per decision at tt (noise bench, schematic) and J is not
-       degenerated yet, so the case is open.
+     - Noise bench (``.noise``, an estimate). ARM after three RISE is in flag_logic. J
+       is degenerated and filtered since the revision (S3, S8).
    * - R7
      - NMOS pedestal sinks current, so the code settles at 2 and the 0.15 V error reaches
        11 mV.
@@ -78,7 +80,7 @@ Where a fix is not in the circuit yet, the table says so and the case stands in
      - An unregulated PMOS diode at ss_cold gives 2 to 4% path gain difference.
      - Minor
      - Both mirror outputs held near their diode voltages (low-voltage cascode).
-     - ``gain_difference_pct`` of the core bench at every corner (open at ss_cold).
+     - ``gain_difference_pct`` of the core bench at every corner, open (see S1).
    * - R10
      - A fixed J leaves the cells cut off at ss_cold and at 2.6 times the current at
        ff_hot.
@@ -104,4 +106,84 @@ Where a fix is not in the circuit yet, the table says so and the case stands in
      - sample_hold joins the drawn blocks with its own analog configuration, and the hold
        and pulse benches run its extracted netlist. Its layout keeps the coupling from VI
        to each hold node below 0.5 fF, the value in its schematic's wire loads.
-     - Not built yet, listed as ``layout_sample_hold``.
+     - sample_hold is drawn and extracted (``signoff/sample_hold.toml``). The extracted
+       coupling from VI is 0.39 fF to CA and CB and 0.23 fF to BUF_IN. ``hold_droop``
+       runs on the extracted block.
+   * - S1
+     - The newest-sample mirror's gain error adds e times I_in to I_C, so the
+       threshold grows with the pulse. A pulse near 0.4 V at a clock phase that the
+       pulse bench does not use was held one period early at ss_cold (path gain
+       difference -0.95%) and missed its limit by about 2 mV (schematic).
+     - Serious
+     - The mirror's cascode gate now sits a fixed step below the mirror gate, fed
+       by its own 2.5 uA, so the mirror stays saturated from the ff_hot baseline to
+       the ss_cold peak. The mirror alone is within 0.6% over 5 to 45 uA. The whole
+       path is not within 0.5% yet, because the cells read out at X and at PIN see
+       different drain voltages.
+     - ``gain_difference_pct`` of the core bench and ``cell_difference_pct`` of the
+       delay bench at every corner (open, in ``signoff/pending`` with three
+       recorded attempts), ``gain_error_pct`` of the mirror bench, and the phase
+       sweep (``make phase``) at every corner.
+   * - S2
+     - 3 of the 8 ripple samples at tt calibrated to code 31 and the pulse bench with
+       the same seeds flagged two pulses a clock late. Nominal codes were 24 to 26.
+     - Serious
+     - See S5. The pedestal is set to 10 LSB once the trip-code bench and the
+       channel located the core's systematic offset.
+     - ``trim_code_nominal`` (pulse bench, every corner) and ``trim_code_spread``
+       (ripple bench, 8 samples, 3 to 29).
+   * - S3
+     - The decision noise estimate was 2.3 mV rms at tt, so the binary search trims
+       near 5 mV above the offset in silicon.
+     - Serious
+     - See S6 to S8.
+     - ``decision_noise_budget`` (noise bench, 0.5 mV, every corner), the stretch
+       row ``decision_noise`` (0.35 mV).
+   * - S4
+     - A filtered J gate at 0 V after the supply ramp is still rising during
+       calibration, so the search trims at the wrong cell current.
+     - Serious
+     - J's gate low-pass has a corner near 2 MHz (0.5 pF, 160 kOhm), shorted while
+       RST_N is low. A first 1 pF version still drifted after reset, because only
+       the replica's few uA charge it.
+     - ``cell_ua_done`` and ``cell_ua_later`` of the ripple bench (cell current at
+       CAL_DONE and 5 us later), the trip-code bench.
+   * - S5
+     - The offset spread comes from the newest-sample PMOS mirror: about 5.7 mV of
+       threshold mismatch between its devices at gm/I near 10 gives 9.6 LSB sigma at
+       8.4 uA, and the same mismatch at the peak moved the 0.4 V error to 11.0 mV in
+       one seed.
+     - Serious
+     - The cells carry 5 uA on the baseline instead of 8.4 uA, because the flip
+       mirror no longer gives 1.6 times its diode current. Larger mirror devices were
+       tried and dropped (see the note on the core's gain and offset), since at 5 uA
+       the mirror then settled too slowly after each rotation.
+     - ``trim_code_spread`` (8 samples), the pulse bench over 8 seeds
+       (``make mismatch``).
+   * - S6
+     - A memory device with gm near Gm runs out of headroom at the ss_cold peak.
+     - Serious
+     - The memory device is nfet_01v8_lvt w=80 l=4, the W/L of the first cut with
+       16 times its area, so V_DSAT at 45 uA is unchanged. Its gm on the baseline is
+       1.55, 1.49 and 2.17 times Gm at tt, ss_cold and ff_hot (from the noise bench's
+       gain to the memory gate). tt and ff_hot are above 1.5 and stay listed. At
+       ff_hot the cells carry 11.6 uA, because the flip mirror's output exceeds J there.
+     - Core bench at every corner, the crossings.
+   * - S7
+     - J degeneration sized at ss_cold leaves J in triode at ff_hot.
+     - Serious
+     - 40 kOhm of res_high_po under each J device, sized at the ff_hot baseline.
+     - Cell current in the ripple bench, the pulse rows at ff_hot.
+   * - S8
+     - 0.35 mV rms is out of reach with the flip mirror's current.
+     - Moderate
+     - The estimate weights the held spectrum by 4 sin^2(pi f T). With the J and bias
+       filters and the larger memory it is near 0.4 to 0.5 mV at the three corners.
+       0.35 mV stays a stretch row.
+     - Noise bench at every corner.
+   * - S9
+     - 134 minutes of CPU for CI in two waves of long runs on 8 cores.
+     - Moderate
+     - The drawn core is extracted with capacitance only, and the README records the
+       CPU per simulated us and the CI wall time.
+     - README, CPU per simulated us of the pulse and ripple benches.
