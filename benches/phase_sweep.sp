@@ -24,6 +24,7 @@ xunit unit 0 phase_train
 bsrc src 0 v = 0.7 + {amp} * (v(unit) - 0.7)
 rsrc src vin 1k
 vbl vbl 0 0.7
+vamp amp 0 {amp}  $ carries the amplitude into the control section
 
 * CHANNEL
 xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
@@ -53,6 +54,7 @@ let flags = mean(stray) * length(stray)
 * PULSES
 * A capture holds exactly one flag and a held amplitude within 10%. The margin is
 * the limit of 2% of the amplitude plus 2 mV less the error.
+let amp = v(amp)[0]
 let limit_mv = 1000 * (0.02 * amp + 2m)
 let good = 0
 let inside = 0

@@ -17,69 +17,78 @@ The peak is found in the current domain. A transconductor turns the input into a
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with nominal matching, except the ripple bench, which runs eight mismatch samples at tt. They come from `signoff run signoff/ninlatch.toml` of 2026-12-22, whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`; the block benches were read from `signoff sim` of the same day, which runs the same decks.
+The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of @CIDATE@, whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+@TABLE@
+
+The noise figures are estimates from `.noise` on a tracking cell, weighted by the variance of the difference of two samples one period apart and referred to the input. ngspice devices are silent in transient, so no transient run shows them, and the comparator's own noise is not in them.
+
+Rows still missed, and every part not built yet, stand in `signoff/pending`, which `signoff run` prints. The reasons behind each miss are in the notes under `doc/failures/`, the review of the plan and of its revision is in `doc/design_review.rst`, and the crossings of the specification's ranges are in `doc/crossings.md`.
+
+### Drawn blocks
+
+| Block | Size (um) | Row of its own (extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Pulses captured | 3 | 3 | 3 | 3 | pulse |
-| Peak error, 0.15 V | at most 5.0 mV | 0.68 mV | 4.23 mV | 0.21 mV | pulse |
-| Peak error, 0.25 V | at most 7.0 mV | 0.36 mV | 3.87 mV | 0.45 mV | pulse |
-| Peak error, 0.4 V | at most 10.0 mV | 6.88 mV | 7.69 mV | 3.72 mV | pulse |
-| Peak error, 0.4 V (stretch) | at most 1% | 1.72% | 1.92% | 0.93% | pulse |
-| Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | 33.5, 44.3, 35.5 ns | 33.8, 44.6, 35.8 ns | 33.4, 44.2, 60.4 ns | pulse |
-| Calibration settled | at most 3 us | 2.25 us | 2.25 us | 2.25 us | pulse |
-| Trim code | | 24 | 26 | 26 | pulse |
-| Average power | at most 0.8 mW at tt | 0.532 mW | 0.389 mW | 0.712 mW | pulse |
-| False flags, 8 mismatch samples | 0 | 0 (codes 14 to 31) | not run | not run | ripple |
-| Hold droop over 2 us | at most 2 mV | 0.206 mV | 0.187 mV | 0.243 mV | hold |
-| Buffer phase margin, stage on, off | at least 60 deg | 79.2, 95.6 deg | 89.4, 104.9 deg | 68.9, 87.6 deg | buffer |
-| Buffer settling to 0.1 mV, 0.4 V step | at most 180 ns | 118.9 ns | 136.8 ns | 92.9 ns | buffer_settle |
-| Buffer offset at 0.7 to 1.1 V (worst) | within 0.5 mV | -0.17 mV | -0.29 mV | -0.10 mV | buffer_settle |
-| Buffer open-loop gain | at least 70 dB | 79.0 dB | 76.5 dB | 79.2 dB | buffer_settle |
-| Comparator decision at 1 LSB | at most 10 ns | 3.15 ns | 3.49 ns | 3.24 ns | comparator |
-| Hold switch resistance | at most 1.8 kOhm | 0.72 kOhm | 1.31 kOhm | 0.30 kOhm | sample_hold |
-| Hold injection at 0.7, 0.9, 1.1 V | within 0.5 mV | 0.76, 1.93, 0.41 mV | 0.82, 0.95, 0.28 mV | 0.44, 2.29, 2.47 mV | sample_hold |
-| Hold settling, 0.7 to 1.1 V step | | 0.36 mV | 2.62 mV | 0.20 mV | sample_hold |
-| Path gain difference | within 0.5% | -0.26% | -0.95% | +0.40% | core |
-| Baseline offset of I_C before trim | | 32 nA | -22 nA | 296 nA | core |
-| Input noise per decision (estimate) | 0.35 mV target | 2.34 mV | 1.97 mV | 2.53 mV | noise |
+| delay_line | 82.6 x 56.6 | noise per decision, at most 0.5 mV (estimate) | @DL@ |
+| path_mirrors | 45.2 x 46.0 | mirror gain error, within 1% | @PM@ |
+| comparator | 47.2 x 18.5 | decision at 1 LSB, at most 10 ns | @CMP@ |
+| sample_hold | 36.5 x 69.4 | hold switch resistance, at most 1.8 kOhm | @SH@ |
 
-The noise figure is an estimate from `.noise` on a tracking cell, referred to the input and taken over two samples. ngspice devices are silent in transient, so no transient run shows it, and the comparator's own noise is not in it.
+The memory devices of cells A and B (four w=20 l=4 units each, with the input dummy's units at the ends) and the two mirror and cascode pairs are drawn in common centroid. The held nodes of sample_hold are shielded from VI, which couples 0.39 fF to each capacitor and 0.23 fF to the buffer input (extracted). The comparator's configuration holds the planted layout fault, a dummy whose connection was left out, which LVS catches. `make plots` writes the pictures in `doc/layout/` with KLayout from the built layouts.
 
-Rows still missed, and every part not built yet, stand in `signoff/pending`, which `signoff run` prints. The reasons behind each miss are in the notes under `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
+### Sweeps outside CI
 
-### Run time
+These are make targets with the configuration `sweeps/sweeps.toml`, which includes the channel's. They ran on 2026-12-23 with the extracted core, but before the trim DAC was rebuilt from equal units (see the note on the DAC), so their trim codes show the old DAC's step at code 16.
 
-The pulse bench (6.5 us) took 663 s of CPU at tt, 102 s per simulated us, against a budget of 100 s, and the ripple bench (7.6 us, nominal matching) 730 s, 96 s per us. Both were timed with `/usr/bin/time` on ngspice at tt on 2026-12-22, the pulse deck with a few more nodes saved for debugging and the ripple deck before the last change to the input switch. `.ci/run` on a clean clone took 1289 s (21.5 minutes) of wall time on 8 cores on 2026-12-22 and ended in SIGNOFF OPEN.
+Phase sweep (`make phase`): the 0.15 V and 0.4 V pulses at eight phases of the period, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV.
 
-## Set-up
+| Corner, amplitude | Phase 0 to 7 | Worst | Met |
+|---|---|---|---|
+| tt, 0.15 V | 3.50, 0.51, 0.28, 0.09, 0.42, 0.98, 1.69, 2.47 | 3.50 | 8 of 8 |
+| tt, 0.4 V | 3.61, 3.73, 4.17, 5.02, 6.21, 7.79, 4.36, 3.82 | 7.79 | 8 of 8 |
+| ss_cold, 0.15 V | 2.03, 2.31, 2.74, 3.26, 3.95, 4.75, 5.70, 6.74 | 6.74 | 6 of 8 |
+| ss_cold, 0.4 V | 3.74, 4.02, 4.66, 5.69, 7.11, 8.93, 11.16, 3.79 | 11.16 | 7 of 8 |
+| ff_hot, 0.15 V | 2.96, 4.10, 5.40, 6.84, 0.01, 0.52, 1.21, 1.94 | 6.84 | 6 of 8 |
+| ff_hot, 0.4 V | 1.65, 1.64, 1.97, 2.70, 3.75, 5.21, 7.05, 1.99 | 7.05 | 8 of 8 |
+
+Every pulse raised a flag 16 to 57 ns after its peak. Whether each raised exactly one was not printed (see below). Five of the 48 errors miss their limit, at ss_cold and ff_hot. The error grows with the phase until the kept sample moves to the next period, and the misses lie at the far end of that range, which the threshold's growth with amplitude (the open path gain difference) stretches. The summary figures of these runs were not printed, because the deck read the amplitude in a way that ngspice's control section cannot, so the table is read from each run's lines. The deck is mended, and the sweep has not been run again since.
+
+Pulse bench over mismatch (`make mismatch`, eight fixed seeds at tt): @MISMATCH@
+
+## Set-up## Set-up
 
 On a fresh machine, from the project's root:
 
 ```
-make pulse      # builds cal_fsm for d_cosim and runs the channel's pulse bench at tt (about 11 minutes)
+make pulse      # builds cal_fsm for d_cosim and runs the channel's pulse bench at tt (about 15 minutes)
 make test       # the tests that CI runs: RTL build, Verilator lint, pytest, stimulus regeneration
+make layout     # the four drawn blocks, from layout/*.tcl into build/layout with Magic
+make phase      # phase sweep at three corners (about 30 minutes on 8 cores)
+make mismatch   # pulse bench over eight mismatch seeds at tt (about 35 minutes on 8 cores)
+make crossings  # each block's short bench at four crossings of the ranges
 ```
 
-`.ci/run` installs what it needs, runs `make test`, and then `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs what it needs, runs `make test` and `make layout`, and then `signoff run` on every configuration in `signoff/`.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator, GNU make, patch and Python 3 with pytest. The SKY130 PDK is read from `$PDK_ROOT` (sky130A). Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on the pending list.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator, Magic, KLayout, GNU make, patch and Python 3 with pytest. The SKY130 PDK is read from `$PDK_ROOT` (sky130A). Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on the pending list.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top cell `ninlatch` |
+| `layout/` | one Magic script a drawn block, and the script that plots them |
 | `rtl/cal_fsm.sv` | calibration state machine, run in ngspice through d_cosim |
 | `benches/` | ngspice decks, the d_cosim wrapper and the stimulus generator |
 | `tests/` | pytest cases, generated stimuli in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and the notes on design failures |
+| `signoff/` | the channel's configuration, one configuration a drawn block, the locked limits and the pending list |
+| `sweeps/` | the configuration of the sweeps outside CI |
+| `doc/` | design review, crossings, notes on design failures, layout plots |
 
 | Bench | Deck | Figures |
 |---|---|---|
 | pulse | `benches/pulse.sp` | captured, settle_us, peak errors, flag_delay_ns, power_mw, code |
-| ripple | `benches/ripple.sp` | false_flags, code, baseline_clocks |
+| ripple | `benches/ripple.sp` | false_flags, code, baseline_clocks, cell_ua_done, cell_ua_later |
 | hold | `benches/hold.sp` | droop_mv, held_error_mv |
 | buffer | `benches/buffer.sp` | phase_margin_deg (stage on and off), ugf_mhz, gain_db |
 | buffer_settle | `benches/readout_buffer_settle.sp` | settle_ns, offset_mv, gain_db, current_ua |
@@ -87,8 +96,12 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | sample_hold | `benches/sample_hold_settle.sp` | settle_error_mv, ron_kohm, inject_*_mv |
 | core | `benches/core_sample.sp` | offset_na, ramp_error_pct, gain_difference_pct |
 | noise | `benches/noise_estimate.sp` | noise_sample_mv, noise_decision_mv (estimates) |
+| trip | `benches/trip_code.sp` | trip_code, offset_na, rotation_lsb |
+| delay | `benches/delay_sample.sp` | held currents of both paths, cell_difference_pct |
+| mirror | `benches/mirror_gain.sp` | gain_error_pct, offset_5ua_na |
+| phase | `benches/phase_sweep.sp` | captured, worst_error_mv, min_margin_mv, worst_delay_ns (outside CI) |
 
-The pulse and hold stimuli in `tests/cases/` are written by `benches/make_stimulus.py` (CR-RC4, 250 ns FWHM, 1 ns points); `make test` regenerates them and fails if they differ.
+The pulse, hold and phase stimuli in `tests/cases/` are written by `benches/make_stimulus.py` (CR-RC4, 250 ns FWHM, 1 ns points); `make test` regenerates them and fails if they differ.
 
 ## Channel timing
 
