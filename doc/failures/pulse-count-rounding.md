@@ -4,4 +4,4 @@ A pulse bench run at ss_cold (schematic core) printed captured = 0 with three fl
 
 Cause: the deck counts flag edges as the mean of a 0 or 1 vector times its length, which is not an exact integer in floating point, and it compared that count with `eq 1` and `eq flags`.
 
-Fix: the pulse and phase decks compare counts to within a half. No figure of another run changed.
+Fix: the pulse and phase decks compare counts to within a half.
