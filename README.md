@@ -53,7 +53,21 @@ Phase sweep (`make phase`): the 0.15 V and 0.4 V pulses at eight phases of the p
 
 Every pulse raised a flag 16 to 57 ns after its peak. Whether each raised exactly one was not printed (see below). Five of the 48 errors miss their limit, at ss_cold and ff_hot. The error grows with the phase until the kept sample moves to the next period, and the misses lie at the far end of that range, which the threshold's growth with amplitude (the open path gain difference) stretches. The summary figures of these runs were not printed, because the deck read the amplitude in a way that ngspice's control section cannot, so the table is read from each run's lines. The deck is mended, and the sweep has not been run again since.
 
-Pulse bench over mismatch (`make mismatch`, eight fixed seeds at tt): @MISMATCH@
+Pulse bench over mismatch (`make mismatch`, eight fixed seeds at tt, peak errors in mV against 5.0, 7.0 and 10.0 mV):
+
+| Seed | 0.15 V | 0.25 V | 0.4 V | Trim code | Flag delays (ns) |
+|---|---|---|---|---|---|
+| nominal | 1.19 | 0.86 | 7.45 | 18 | 33.5, 44.3, 35.5 |
+| 1 | 2.70 | 2.27 | 8.87 | 18 | 33.5, 44.3, 35.5 |
+| 2 | 4.49 | 4.06 | 8.49 | 18 | 33.5, 44.2, 60.5 |
+| 3 | 0.14 | 0.55 | 6.04 | 18 | 33.5, 44.3, 35.5 |
+| 4 | 0.15 | 0.21 | 6.35 | 18 | 33.5, 44.3, 35.5 |
+| 5 | 3.08 | 2.70 | 7.03 | 26 | 33.5, 44.3, 60.5 |
+| 6 | 1.06 | 0.67 | 7.28 | 18 | 33.5, 44.3, 35.5 |
+| 7 | 3.62 | 3.21 | 8.13 | 26 | 33.5, 44.3, 60.5 |
+| 8 | 14.54 | 14.20 | 10.45 | 18 | 8.5, 19.3, 35.5 |
+
+Every seed captured its three pulses. Seven of eight hold every limit. Seed 8 flagged the 0.15 V and 0.25 V pulses one period early and misses all three limits. Its trim code was 18, the code that the old DAC's 3.4 LSB step below code 16 gave most seeds, so its threshold can have been up to about 3 LSB above the intended two codes of margin. That explanation was not checked by a run. The sweep has not been repeated with the rebuilt DAC, and the gain sigma of the newest-sample path over these seeds was not extracted.
 
 ## Set-up## Set-up
 

@@ -4,4 +4,6 @@ In the ripple bench over eight mismatch samples at tt every sample calibrated to
 
 Cause: the bits were single devices of 0.5, 1, 2, 4 and 8 um width at l=4, scaled by width from a 50 um reference. Narrow devices carry less current for their width in this kit, so the 0.5 to 2 um bits were 11 to 25% short and the offsets of most samples fell inside the gap below code 16.
 
-Fix: every bit and the pedestal are repeated units of w=1 l=7 (1, 2, 4, 8 and 16 units, and 10 for the pedestal). The same DC run gives steps of 51.5 nA at tt, 46.2 nA at ss_cold and 55.4 nA at ff_hot, with 51 nA between codes 15 and 16 at tt. The pulse and phase sweeps of 2026-12-23 in the README that name the first DAC ran before this fix.
+Fix: every bit and the pedestal are repeated units of w=1 l=7 (1, 2, 4, 8 and 16 units, and 8 for the pedestal). The same DC run gives steps of 51.5 nA at tt, 46.2 nA at ss_cold and 55.4 nA at ff_hot, with 51 nA between codes 15 and 16 at tt. The pulse and phase sweeps of 2026-12-23 in the README that name the first DAC ran before this fix.
+
+With the rebuilt DAC and a 10-unit pedestal, the clean-clone CI run of 2026-12-23 trimmed the nominal channel to codes 18, 22 and 18 at tt, ss_cold and ff_hot, so ss_cold missed the 15 to 21 of the row trim_code_nominal. The pedestal is now 8 units, which moves every code down by two.
