@@ -6,4 +6,4 @@ Cause: the bits were single devices of 0.5, 1, 2, 4 and 8 um width at l=4, scale
 
 Fix: every bit and the pedestal are repeated units of w=1 l=7 (1, 2, 4, 8 and 16 units, and 8 for the pedestal). The same DC run gives steps of 51.5 nA at tt, 46.2 nA at ss_cold and 55.4 nA at ff_hot, with 51 nA between codes 15 and 16 at tt. The pulse and phase sweeps of 2026-12-23 in the README that name the first DAC ran before this fix.
 
-With the rebuilt DAC and a 10-unit pedestal, the clean-clone CI run of 2026-12-23 trimmed the nominal channel to codes 18, 22 and 18 at tt, ss_cold and ff_hot, so ss_cold missed the 15 to 21 of the row trim_code_nominal. The pedestal is now 8 units, which moves every code down by two.
+With the rebuilt DAC the clean-clone CI run of 2026-12-23 still trimmed the nominal channel to 18 at tt and ff_hot. An 8-unit pedestal, which should have moved every code down by two, left tt and ff_hot at 18 and pushed the 0.15 V error at ff_hot to 11.1 mV, so the pedestal is back at 10 units. The codes do not follow the offset because the first calibration step is spoilt by the cells' start-up (see the note on calibration start-up).
