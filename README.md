@@ -17,9 +17,34 @@ The peak is found in the current domain. A transconductor turns the input into a
 
 ## Results
 
-The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of @CIDATE@, whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt).
+The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 (commit "Back to the 10-unit pedestal, record the calibration start-up fault as open"), whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt).
 
-@TABLE@
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Pulses captured | 3 | 3 | 3 | 3 | pulse |
+| Peak error, 0.15 V | at most 5.0 mV | 1.19 mV | 5.12 mV (open) | 0.69 mV | pulse |
+| Peak error, 0.25 V | at most 7.0 mV | 0.86 mV | 4.80 mV | 0.09 mV | pulse |
+| Peak error, 0.4 V | at most 10.0 mV | 7.45 mV | 8.54 mV | 4.88 mV | pulse |
+| Peak error, 0.4 V (stretch) | at most 1% | 1.86% | 2.13% | 1.22% | pulse |
+| Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | 33.5, 44.3, 35.5 ns | 33.8, 44.6, 35.8 ns | 33.4, 44.1, 35.4 ns | pulse |
+| Calibration settled | at most 3 us | 2.25 us | 2.25 us | 2.25 us | pulse |
+| Trim code, nominal matching | 15 to 21 | 18 | 22 (open) | 18 | pulse |
+| Average power | at most 0.8 mW at tt | 0.545 mW | 0.405 mW | 0.724 mW | pulse |
+| False flags, 8 mismatch samples | 0 | 0 | not run | not run | ripple |
+| Trim code, 8 mismatch samples | 3 to 29 | 18 to 26 (19, 18, 20, 18, 26, 18, 26, 18) | not run | not run | ripple |
+| Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold |
+| Buffer phase margin, stage on, off | at least 60 deg | 79.2, 95.6 deg | 89.4, 105 deg | 68.9, 87.6 deg | buffer |
+| Buffer settling to 0.1 mV, 0.4 V step | at most 180 ns | 119 ns | 137 ns | 93 ns | buffer_settle |
+| Buffer offset at 0.7 to 1.1 V (worst) | within 0.5 mV | -0.17 mV | -0.30 mV | -0.10 mV | buffer_settle |
+| Buffer open-loop gain | at least 70 dB | 79.0 dB | 76.5 dB | 79.2 dB | buffer_settle |
+| Comparator decision at 1 LSB | at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns | comparator |
+| Hold switch resistance | at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm | sample_hold |
+| Hold injection at 0.7, 0.9, 1.1 V | within 0.5 mV | 0.31, 1.41, -0.06 mV | 0.44, 0.47, -0.12 mV | -0.09, 1.70, 1.85 mV | sample_hold |
+| Path gain difference (ramp error beside it) | within 0.5% | -0.84% (-14.4%) | -1.29% (-16.6%) | -1.21% (-23.4%) | core |
+| Mirror gain error, 5 to 45 uA | within 1% | -0.12% | -0.57% | -0.09% | mirror |
+| Input noise per decision (estimate) | at most 0.5 mV, stretch 0.35 mV | 0.33 mV | 0.26 mV | 0.43 mV | noise |
+
+The trim codes do not follow the offset yet. Cell B's memory gate is still charging during the first calibration step, so code 15 always reads noisy and the search starts from 16 (see the note on calibration start-up). The 0.15 V error at ss_cold has been 5.12 mV since the core was drawn, against 4.12 mV with every block a schematic (pulse bench at ss_cold, `signoff sim --schematic`, 2026-12-23). Both stand open in `signoff/pending`.
 
 The noise figures are estimates from `.noise` on a tracking cell, weighted by the variance of the difference of two samples one period apart and referred to the input. ngspice devices are silent in transient, so no transient run shows them, and the comparator's own noise is not in them.
 
@@ -29,10 +54,10 @@ Rows still missed, and every part not built yet, stand in `signoff/pending`, whi
 
 | Block | Size (um) | Row of its own (extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| delay_line | 82.6 x 56.6 | noise per decision, at most 0.5 mV (estimate) | @DL@ |
-| path_mirrors | 45.2 x 46.0 | mirror gain error, within 1% | @PM@ |
-| comparator | 47.2 x 18.5 | decision at 1 LSB, at most 10 ns | @CMP@ |
-| sample_hold | 36.5 x 69.4 | hold switch resistance, at most 1.8 kOhm | @SH@ |
+| delay_line | 82.6 x 56.6 | noise per decision, at most 0.5 mV (estimate) | 0.33 mV | 0.26 mV | 0.43 mV |
+| path_mirrors | 45.2 x 46.0 | mirror gain error, within 1% | -0.12% | -0.57% | -0.09% |
+| comparator | 47.2 x 18.5 | decision at 1 LSB, at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns |
+| sample_hold | 36.5 x 69.4 | hold switch resistance, at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm |
 
 The memory devices of cells A and B (four w=20 l=4 units each, with the input dummy's units at the ends) and the two mirror and cascode pairs are drawn in common centroid. The held nodes of sample_hold are shielded from VI, which couples 0.39 fF to each capacitor and 0.23 fF to the buffer input (extracted). The comparator's configuration holds the planted layout fault, a dummy whose connection was left out, which LVS catches. `make plots` writes the pictures in `doc/layout/` with KLayout from the built layouts.
 
@@ -68,6 +93,10 @@ Pulse bench over mismatch (`make mismatch`, eight fixed seeds at tt, peak errors
 | 8 | 14.54 | 14.20 | 10.45 | 18 | 8.5, 19.3, 35.5 |
 
 Every seed captured its three pulses. Seven of eight hold every limit. Seed 8 flagged the 0.15 V and 0.25 V pulses one period early and misses all three limits. Its trim code was 18, the code that the old DAC's 3.4 LSB step below code 16 gave most seeds, so its threshold can have been up to about 3 LSB above the intended two codes of margin. That explanation was not checked by a run. The sweep has not been repeated with the rebuilt DAC, and the gain sigma of the newest-sample path over these seeds was not extracted.
+
+### Run time
+
+The pulse bench at tt with the extracted core took 757 s of CPU for 6.5 us, 116 s per simulated us against a budget of 100 s. It was timed with `/usr/bin/time` on `signoff sim` while a CI run shared the machine, so it reads somewhat high. `.ci/run` on a clean clone took 1560 s (26 minutes) of wall time on 8 cores on 2026-12-23 and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks.
 
 ## Set-up## Set-up
 
