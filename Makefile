@@ -18,9 +18,9 @@ build/cal_fsm: rtl/cal_fsm.sv benches/cal_fsm_cosim.sv
 	iverilog -g2012 -o $@ benches/cal_fsm_cosim.sv rtl/cal_fsm.sv
 
 # LAYOUT
-# Each script runs in build/layout and writes BLOCK.gds there.
+# Each script runs in build/layout and writes BLOCK.gds there. helpers.tcl holds the drawing procedures that the scripts source.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/helpers.tcl,$(wildcard layout/*.tcl)))
 
 layout: $(LAYOUTS)
 
