@@ -117,24 +117,8 @@ proc supply {pad rail} {
 
 # CHANNEL ROUTING
 # NMOS terminals rise to the channel tracks in metal2 and PMOS terminals drop
-# to them in metal4, so the two rows never share a column.
-proc rise {net pad} {
-    global track span
-    lassign $pad x y
-    via1 $x $y
-    vwire metal2 $x $y $track($net) 0.32
-    via2 $x $track($net)
-    lappend span($net) $x
-}
-
-proc drop {net pad} {
-    global track span
-    lassign $pad x y
-    stack $x $y
-    vwire metal4 $x $y $track($net) 0.4
-    via3 $x $track($net)
-    lappend span($net) $x
-}
+# to them in metal4 (rise and drop in helpers.tcl), so the two rows never share
+# a column.
 
 # Reset gates face out and reach their tracks beyond the rails in metal2, or
 # in metal4 where they must pass over the X bus.

@@ -141,24 +141,8 @@ proc gatepad {name extra} {
 
 # CHANNEL ROUTING
 # Terminals of the lower row rise to the metal3 tracks in metal2 and those of
-# the upper row drop to them in metal4, so the two rows can share columns.
-proc rise {name pad} {
-    global track span
-    lassign $pad x y
-    via1 $x $y
-    vwire metal2 $x $y $track($name) 0.32
-    via2 $x $track($name)
-    lappend span($name) $x
-}
-
-proc drop {name pad} {
-    global track span
-    lassign $pad x y
-    stack $x $y
-    vwire metal4 $x $y $track($name) 0.4
-    via3 $x $track($name)
-    lappend span($name) $x
-}
+# the upper row drop to them in metal4 (rise and drop in helpers.tcl), so the
+# two rows can share columns.
 
 proc tracks {} {
     global track span

@@ -47,3 +47,23 @@ proc stack {x y} {
     via3 $x $y
 }
 
+# CHANNEL TRACKS
+# A terminal reaches its net's horizontal track, set in the script's track
+# array, and the track's span is kept in span for drawing it later.
+proc rise {name pad} {
+    global track span
+    lassign $pad x y
+    via1 $x $y
+    vwire metal2 $x $y $track($name) 0.32
+    via2 $x $track($name)
+    lappend span($name) $x
+}
+
+proc drop {name pad} {
+    global track span
+    lassign $pad x y
+    stack $x $y
+    vwire metal4 $x $y $track($name) 0.4
+    via3 $x $track($name)
+    lappend span($name) $x
+}
