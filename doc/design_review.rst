@@ -6,7 +6,8 @@ CR-RC4 pulse, without simulation, and a second reading of the plan against the
 specification added one case (R1 to R12 and H1). The first cut was then run outside its
 own benches, at other clock phases and amplitudes and over mismatch seeds, and the
 revision of the plan that answers those runs was read once more by a reviewer who had
-no part in it (S1 to S9). The plan carries every fix below. No limit was eased. Where a
+no part in it (S1 to S9). S10 and S11 came from later runs of the drawn core. The plan
+carries every fix below. No limit was eased. Where a
 fix is not in the circuit yet, the table says so and the case stands in
 ``signoff/pending``.
 
@@ -187,3 +188,20 @@ fix is not in the circuit yet, the table says so and the case stands in
      - The drawn core is extracted with capacitance only, and the README records the
        CPU per simulated us and the CI wall time.
      - README, CPU per simulated us of the pulse and ripple benches.
+   * - S10
+     - After reset release only cell A has tracked, and cell B's 1.8 pF gate charges
+       for about six clocks, so the first trial (code 15) always sees RISE and the trim
+       lands on 18 at tt and ff_hot whatever the offset.
+     - Serious
+     - cal_fsm waits 16 clocks at code 16 before the first trial. Calibration takes
+       2.63 us from reset release against 3 us.
+     - ``calibration_settle`` and ``trim_code_nominal`` of the pulse bench, the
+       trip-code bench against the trim code at every corner.
+   * - S11
+     - With the start-up mended the nominal trim codes are 11 (ff_hot), 15 (tt) and
+       22 (ss_cold), an 11-code spread that no pedestal fits into 15 to 21.
+     - Serious
+     - Not fixed. The charge step onto PIN at each rotation and a negative offset
+       that grows with the cell current set the spread. One attempt is recorded in
+       the note on the trim code over the corners, and the row stays pending.
+     - ``trim_code_nominal`` (pulse bench), the trip-code bench at every corner.

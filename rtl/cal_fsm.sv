@@ -1,4 +1,7 @@
 // Power-up trim of the level DAC by a 5-step binary search on the comparator's RISE.
+// After reset release the search waits START clocks at code 16, so that cell B of the
+// delay line, held while the rotator is in reset, has tracked the baseline before the
+// first trial (see the note on the calibration start-up in doc/failures).
 module cal_fsm (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,6 +14,7 @@ module cal_fsm (
   output logic       clk_en     // to the clock gate in front of this block
 );
 
+  localparam logic [4:0] START = 5'd16;   // both delay-line cells track before the first trial
   localparam logic [4:0] SETTLE = 5'd2;
   localparam logic [4:0] OBSERVE = 5'd16;
   localparam logic [5:0] MARGIN = 6'd2;
@@ -52,8 +56,12 @@ module cal_fsm (
     end else begin
       case (state)
         IDLE: begin
-          state <= TRIAL;
-          count <= '0;
+          if (count == START - 1) begin
+            state <= TRIAL;
+            count <= '0;
+          end else begin
+            count <= count + 5'd1;
+          end
           noisy <= 1'b0;
         end
 

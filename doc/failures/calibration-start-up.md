@@ -4,4 +4,4 @@ The nominal trim code read 18 at tt and ff_hot with a pedestal of 10 units and a
 
 Cause: while RST_N is low the rotator is held and only cell A tracks, and cell B's 1.8 pF memory gate (the larger device taken for noise) charges at a few uA only once the rotation starts. The calibration begins one clock after reset release.
 
-Fix, not made yet: let the calibration wait until both cells have tracked for several clocks (for example 16 clocks in IDLE, which keeps calibration within 2.75 us against 3 us), or let both cells track while RST_N is low. Until then the rows trim_code_nominal and trim_code_spread, which are met at most corners, do not show what they are meant to, and the item stays in `signoff/pending`.
+Fix: cal_fsm now waits 16 clocks at code 16 after reset release before its first trial, so that both cells track the baseline for eight clocks each. Calibration takes 2.63 us from reset release at every corner (pulse bench, extracted core), against 3 us. The trim codes now follow the offset: 15 at tt, 22 at ss_cold and 11 at ff_hot, which puts ff_hot outside the row trim_code_nominal (see the note on the trim code over the corners).
