@@ -32,7 +32,7 @@ xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
 * READOUT
 xro vdd vbench 0 flag vout clr readout_stage
 
-.save v(src) v(flag) v(xro.xstage.hold) v(vdd)
+.save v(src) v(flag) v(xro.xstage.hold) v(vdd) v(amp)
 * Gear with a tight charge tolerance, as in the pulse bench.
 .options method=gear chgtol=1e-13 reltol=1e-4
 .tran 0.1n 11400n 0 0.2n

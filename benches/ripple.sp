@@ -38,7 +38,7 @@ xro vdd vbench 0 flag vout clr readout_stage
 * Gear with a tight charge tolerance; a 0.2 ns step cap keeps the core offset
 * within 1 nA of a run at 0.05 ns (schematic, tt).
 .options method=gear chgtol=1e-13 reltol=1e-4
-.tran 0.1n 7600n 0 0.2n
+.tran 0.1n 8000n 0 0.2n
 
 .control
 * ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its default.
@@ -59,7 +59,7 @@ let false_flags = mean(stray) * length(stray)
 let d = v(cal_done) gt vh
 let de = d[1,m] gt d[0,m-1]
 let tdone = vecmin(de * te + (1 - de))
-let baseline_clocks = (7600n - tdone) / 25n
+let baseline_clocks = (8000n - tdone) / 25n
 meas tran code0 find v(xdut.c0) at=7500n
 meas tran code1 find v(xdut.c1) at=7500n
 meas tran code2 find v(xdut.c2) at=7500n
