@@ -6,9 +6,9 @@ CORNER ?= tt
 
 STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice
 
-.PHONY: all rtl stimuli layout plots lint pytest test pulse noise phase mismatch crossings signoff clean
+.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase mismatch crossings model-params signoff clean
 
-all: rtl stimuli
+all: rtl model stimuli
 
 # CALIBRATION ENGINE FOR D_COSIM
 rtl: build/cal_fsm
@@ -16,6 +16,13 @@ rtl: build/cal_fsm
 build/cal_fsm: rtl/cal_fsm.sv benches/cal_fsm_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/cal_fsm_cosim.sv rtl/cal_fsm.sv
+
+# REAL-NUMBER MODEL
+model: build/tb_channel
+
+build/tb_channel: model/tb_channel.sv model/ninlatch_model.sv rtl/cal_fsm.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 # LAYOUT
 # Each script runs in build/layout and writes BLOCK.gds there. helpers.tcl holds the drawing procedures that the scripts source.
@@ -46,7 +53,7 @@ lint:
 pytest:
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
 
-test: rtl lint pytest
+test: rtl model lint pytest
 	python3 -m pytest -q tests
 	mkdir -p build/stimuli
 	python3 benches/make_stimulus.py build/stimuli
@@ -58,6 +65,12 @@ pulse: rtl
 
 noise:
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER)
+
+logic:
+	python3 benches/logic.py build/logic
+
+flow:
+	python3 flow/flow.py build/flow
 
 # SWEEPS OUTSIDE CI
 # Each writes its runs under build/sweeps; the README records the figures.
@@ -80,6 +93,10 @@ crossings: rtl
 	for c in $(CROSSINGS); do \
 	  $(SIGNOFF) sim $(SWEEPS) $(BLOCK_BENCHES) --corner $$c --out build/sweeps/crossing_$$c > build/sweeps/crossing_$$c.log 2>&1 & \
 	done; wait; cat build/sweeps/crossing_*.log
+
+model-params:
+	mkdir -p build/sweeps
+	$(SIGNOFF) sim sweeps/model.toml model_params --corner tt --samples 8 --out build/sweeps/model_params | tee build/sweeps/model_params.log
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
