@@ -6,7 +6,7 @@ CORNER ?= tt
 
 STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice
 
-.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase mismatch crossings model-params signoff clean
+.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase mismatch crossings model-params linearity calspread falseflags sweep-plots signoff clean
 
 all: rtl model stimuli
 
@@ -93,6 +93,18 @@ crossings: rtl
 	for c in $(CROSSINGS); do \
 	  $(SIGNOFF) sim $(SWEEPS) $(BLOCK_BENCHES) --corner $$c --out build/sweeps/crossing_$$c > build/sweeps/crossing_$$c.log 2>&1 & \
 	done; wait; cat build/sweeps/crossing_*.log
+
+# MODEL SWEEPS
+# Each runs the model testbench with the parameters of sweeps/model.toml and writes
+# build/sweeps/TARGET.csv; TARGET.log keeps what it printed.
+linearity calspread falseflags: model
+	mkdir -p build/sweeps
+	python3 sweeps/$@.py > build/sweeps/$@.log 2>&1; status=$$?; cat build/sweeps/$@.log; exit $$status
+
+# The PNGs in doc/plots are written from the sweeps' results.
+sweep-plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 doc/plots.py
 
 model-params:
 	mkdir -p build/sweeps

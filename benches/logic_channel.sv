@@ -82,6 +82,15 @@ module logic_channel;
     released_at = $realtime;
   endtask
 
+  task automatic reset_again(input string step);
+    rst_n = 1'b0;
+    #1;
+    check(dut.code == 16 && cal_done === 1'b0 && cal_sat === 1'b0,
+          $sformatf("%s: code %0d, CAL_DONE %b, CAL_SAT %b", step, dut.code, cal_done, cal_sat));
+    #(PERIOD * 2);
+    release_reset();
+  endtask
+
   task automatic calibrate(input string step);
     real done_at;
     logic [4:0] settled;
@@ -195,20 +204,10 @@ module logic_channel;
     end else if (scenario == "reset") begin
       #(PERIOD * 56);
       check(cal_done === 1'b0, "CAL_DONE set in the middle of the search");
-      rst_n = 1'b0;
-      #1;
-      check(dut.code == 16 && cal_done === 1'b0 && cal_sat === 1'b0,
-            $sformatf("reset in the search: code %0d, CAL_DONE %b, CAL_SAT %b", dut.code, cal_done, cal_sat));
-      #(PERIOD * 2);
-      release_reset();
+      reset_again("reset in the search");
       calibrate("calibration after a reset in the search");
 
-      rst_n = 1'b0;
-      #1;
-      check(dut.code == 16 && cal_done === 1'b0 && cal_sat === 1'b0,
-            $sformatf("reset after calibration: code %0d, CAL_DONE %b, CAL_SAT %b", dut.code, cal_done, cal_sat));
-      #(PERIOD * 2);
-      release_reset();
+      reset_again("reset after calibration");
       calibrate("calibration after a reset once done");
 
     // Capture, hold until CLR, clear, and capture again.

@@ -58,7 +58,8 @@ meas tran code1 find v(xdut.c1) at=3000n
 meas tran code2 find v(xdut.c2) at=3000n
 meas tran code3 find v(xdut.c3) at=3000n
 meas tran code4 find v(xdut.c4) at=3000n
-let code = (code0 + 2*code1 + 4*code2 + 8*code3 + 16*code4) / (2*vh)
+* The bits sit a few uV below the supply, so the weighted sum is rounded.
+let code = floor((code0 + 2*code1 + 4*code2 + 8*code3 + 16*code4) / (2*vh) + 0.5)
 
 * PULSES
 * Counts come from mean times length, which is not an exact integer, so they are

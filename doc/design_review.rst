@@ -27,7 +27,8 @@ fix is not in the circuit yet, the table says so and the case stands in
      - ARM, FREEZE and FLAG are held clear while CAL is high and for two clocks after
        it (``block`` from cal_fsm into flag_logic).
      - ``captured`` of the pulse bench (0 on any other FLAG edge after reset release),
-       ``false_flags`` of the ripple bench. The logic bench is not built yet.
+       ``false_flags`` of the ripple bench, and the logic bench's check of ``block``
+       through calibration and two clocks after it.
    * - R2
      - Standard-Vt switches at ss_cold (-40 C, 1.62 V) are cut off or in weak inversion
        from 0.8 to 1.0 V, so cells and holds can't follow in an 11 ns phase.
@@ -51,7 +52,7 @@ fix is not in the circuit yet, the table says so and the case stands in
      - Skew bounded at 1 ns, IBIAS from a voltage over res_high_po, buffer systematic
        offset at most 0.5 mV, noise as a separate line.
      - Peak-error rows of the pulse bench, with the 0.15 V and 0.4 V peaks at the worst
-       phase (3617 ns and 5615 ns). The model's random-phase sweep is not built yet.
+       phase (3617 ns and 5615 ns). The model's random-phase sweep (``make linearity``) covers the other phases.
    * - R5
      - The first capture after reset finds the buffer input at an undefined level, 6.7 mV
        on a 0.15 V pulse.

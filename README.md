@@ -17,38 +17,56 @@ The peak is found in the current domain. A transconductor turns the input into a
 
 ## Results
 
-The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 (commit "Back to the 10-unit pedestal, record the calibration start-up fault as open"), whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt).
+The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Write the datasheet, and give the model, logic and flow figures in the README", whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| Pulses captured | 3 | 3 | 3 | 3 | pulse |
-| Peak error, 0.15 V | at most 5.0 mV | 1.19 mV | 5.12 mV (open) | 0.69 mV | pulse |
-| Peak error, 0.25 V | at most 7.0 mV | 0.86 mV | 4.80 mV | 0.09 mV | pulse |
-| Peak error, 0.4 V | at most 10.0 mV | 7.45 mV | 8.54 mV | 4.88 mV | pulse |
-| Peak error, 0.4 V (stretch) | at most 1% | 1.86% | 2.13% | 1.22% | pulse |
-| Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | 33.5, 44.3, 35.5 ns | 33.8, 44.6, 35.8 ns | 33.4, 44.1, 35.4 ns | pulse |
-| Calibration settled | at most 3 us | 2.25 us | 2.25 us | 2.25 us | pulse |
-| Trim code, nominal matching | 15 to 21 | 18 | 22 (open) | 18 | pulse |
-| Average power | at most 0.8 mW at tt | 0.545 mW | 0.405 mW | 0.724 mW | pulse |
-| False flags, 8 mismatch samples | 0 | 0 | not run | not run | ripple |
-| Trim code, 8 mismatch samples | 3 to 29 | 18 to 26 (19, 18, 20, 18, 26, 18, 26, 18) | not run | not run | ripple |
-| Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold |
-| Buffer phase margin, stage on, off | at least 60 deg | 79.2, 95.6 deg | 89.4, 105 deg | 68.9, 87.6 deg | buffer |
-| Buffer settling to 0.1 mV, 0.4 V step | at most 180 ns | 119 ns | 137 ns | 93 ns | buffer_settle |
-| Buffer offset at 0.7 to 1.1 V (worst) | within 0.5 mV | -0.17 mV | -0.30 mV | -0.10 mV | buffer_settle |
-| Buffer open-loop gain | at least 70 dB | 79.0 dB | 76.5 dB | 79.2 dB | buffer_settle |
-| Comparator decision at 1 LSB | at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns | comparator |
-| Hold switch resistance | at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm | sample_hold |
-| Hold injection at 0.7, 0.9, 1.1 V | within 0.5 mV | 0.31, 1.41, -0.06 mV | 0.44, 0.47, -0.12 mV | -0.09, 1.70, 1.85 mV | sample_hold |
-| Path gain difference (ramp error beside it) | within 0.5% | -0.84% (-14.4%) | -1.29% (-16.6%) | -1.21% (-23.4%) | core |
-| Mirror gain error, 5 to 45 uA | within 1% | -0.12% | -0.57% | -0.09% | mirror |
-| Input noise per decision (estimate) | at most 0.5 mV, stretch 0.35 mV | 0.33 mV | 0.26 mV | 0.43 mV | noise |
+| Pulses captured | 3 | 3 | 3 | 3 | pulse, extracted |
+| Peak error, 0.15 V | at most 5.0 mV | 1.19 mV | 5.12 mV (open) | 0.69 mV | pulse, extracted |
+| Peak error, 0.25 V | at most 7.0 mV | 0.86 mV | 4.80 mV | 0.09 mV | pulse, extracted |
+| Peak error, 0.4 V | at most 10.0 mV | 7.45 mV | 8.54 mV | 4.88 mV | pulse, extracted |
+| Peak error, 0.4 V (stretch) | at most 1% | 1.86% | 2.13% | 1.22% | pulse, extracted |
+| Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | 33.5, 44.3, 35.5 ns | 33.8, 44.6, 35.8 ns | 33.4, 44.1, 35.4 ns | pulse, extracted |
+| Calibration settled | at most 3 us | 2.63 us | 2.63 us | 2.63 us | pulse, extracted |
+| Trim code, nominal matching | 15 to 21 | 15 | 22 (open) | 11 (open) | pulse, extracted |
+| Average power | at most 0.8 mW at tt | 0.546 mW | 0.405 mW | 0.726 mW | pulse, extracted |
+| False flags over 207 baseline clocks, 8 mismatch samples | 0 | 0 in every sample | not run | not run | ripple, extracted |
+| Trim code, 8 mismatch samples | 3 to 29 | 5 to 23 (19, 18, 20, 13, 23, 14, 23, 5) | not run | not run | ripple, extracted |
+| Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold, extracted |
+| Buffer phase margin, stage on, off | at least 60 deg | 79.2, 95.6 deg | 89.4, 105 deg | 68.9, 87.6 deg | buffer, schematic |
+| Buffer settling to 0.1 mV, 0.4 V step | at most 180 ns | 119 ns | 137 ns | 93 ns | buffer_settle, schematic |
+| Buffer offset at 0.7 to 1.1 V (worst) | within 0.5 mV | -0.17 mV | -0.29 mV | -0.10 mV | buffer_settle, schematic |
+| Buffer open-loop gain | at least 70 dB | 79.0 dB | 76.5 dB | 79.2 dB | buffer_settle, schematic |
+| Comparator decision at 1 LSB | at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns | comparator, extracted |
+| Hold switch resistance | at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm | sample_hold, extracted |
+| Hold injection at 0.7, 0.9, 1.1 V | within 0.5 mV | 0.31, 1.41, -0.06 mV | 0.44, 0.47, -0.12 mV | -0.09, 1.70, 1.85 mV | sample_hold, extracted |
+| Path gain difference (ramp error beside it) | within 0.5% | -0.84% (-14.4%) | -1.29% (-16.6%) | -1.21% (-23.4%) | core, extracted |
+| Mirror gain error, 5 to 45 uA | within 1% | -0.12% | -0.57% | -0.09% | mirror, extracted |
+| Input noise per decision (estimate) | at most 0.5 mV, stretch 0.35 mV | 0.33 mV | 0.26 mV | 0.43 mV | noise, extracted |
+| Model against transistors, peak error as a share of the peak | at most 0.5% | 0.335% (worst at 0.4 V: 8.79 mV model, 7.45 mV extracted) | | | model |
+| Model's own peak error, 0.15, 0.25, 0.4 V | 0.4 V at most 10 mV | 1.68, 1.15, 8.79 mV | 0.51, 2.52, 9.15 mV | 1.21, 0.21, 6.43 mV | model |
+| Fast capture, 125 ns pulses at 80 MHz (stretch) | 0 missed | 15 of 16 missed (open, stretch) | | | model |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | logic, Icarus |
+| Setup slack at slow, hold slack at fast, violations | at least 0, 0 | 10.85 ns, 0.28 ns, 0 | | | flow, routed cal_fsm |
 
-The trim codes do not follow the offset yet. Cell B's memory gate is still charging during the first calibration step, so code 15 always reads noisy and the search starts from 16 (see the note on calibration start-up). The 0.15 V error at ss_cold has been 5.12 mV since the core was drawn, against 4.12 mV with every block a schematic (pulse bench at ss_cold, `signoff sim --schematic`, 2026-12-23). Both stand open in `signoff/pending`.
+The trim code now follows the offset, since cal_fsm waits 16 clocks after reset release for both cells to have tracked the baseline (see the note on the calibration start-up). The offset of the core then spreads the nominal code over 11 codes between ff_hot and ss_cold, which no pedestal fits into 15 to 21. One attempt is recorded in the note on the trim code over the corners, and the row stands open in `signoff/pending`. The 0.15 V error at ss_cold is 5.12 mV, against 4.12 mV with every block a schematic, and stands open there too.
+
+The model is held to the transistors at tt, where its agreement is required. At ss_cold it keeps the 0.15 V pulse's sample one period later than the extracted channel (flag 58.5 ns after the peak against 33.8 ns), so its 0.15 V error there (0.51 mV) does not stand for the transistors' 5.12 mV.
 
 The noise figures are estimates from `.noise` on a tracking cell, weighted by the variance of the difference of two samples one period apart and referred to the input. ngspice devices are silent in transient, so no transient run shows them, and the comparator's own noise is not in them.
 
 Rows still missed, and every part not built yet, stand in `signoff/pending`, which `signoff run` prints. The reasons behind each miss are in the notes under `doc/failures/`, the review of the plan and of its revision is in `doc/design_review.rst`, and the crossings of the specification's ranges are in `doc/crossings.md`.
+
+### Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| buffer Miller capacitor at a fifth | `tests/faults/buffer_miller_cap_fifth.patch` | buffer_phase_margin |
+| comparator dummy left unconnected (layout) | `tests/faults/comparator_dummy_riser.patch` | LVS of the comparator |
+| buffer input device one finger short | `tests/faults/buffer_input_finger_short.patch` | model_peak_error_400mv (the model's 0.4 V error at ss_cold and ff_hot) |
+| calibration margin of one code | `tests/faults/cal_margin_one_code.patch` | logic_bench |
+
+Each fault is a patch that `signoff run` applies to a copy of the project. The first lines of each patch say that it is a deliberate test bug.
 
 ### Drawn blocks
 
@@ -59,46 +77,58 @@ Rows still missed, and every part not built yet, stand in `signoff/pending`, whi
 | comparator | 47.2 x 18.5 | decision at 1 LSB, at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns |
 | sample_hold | 36.5 x 69.4 | hold switch resistance, at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm |
 
-The memory devices of cells A and B (four w=20 l=4 units each, with the input dummy's units at the ends) and the two mirror and cascode pairs are drawn in common centroid. The held nodes of sample_hold are shielded from VI, which couples 0.39 fF to each capacitor and 0.23 fF to the buffer input (extracted). The comparator's configuration holds the planted layout fault, a dummy whose connection was left out, which LVS catches. `make plots` writes the pictures in `doc/layout/` with KLayout from the built layouts.
+The memory devices of cells A and B (four w=20 l=4 units each, with the input dummy's units at the ends) and the two mirror and cascode pairs are drawn in common centroid. The held nodes of sample_hold are shielded from VI, which couples 0.39 fF to each capacitor and 0.23 fF to the buffer input (extracted). `make plots` writes the pictures in `doc/layout/` with KLayout from the built layouts.
 
 ### Sweeps outside CI
 
-These are make targets with the configuration `sweeps/sweeps.toml`, which includes the channel's. They ran on 2026-12-23 with the extracted core, but before the trim DAC was rebuilt from equal units (see the note on the DAC), so their trim codes show the old DAC's step at code 16.
+These are make targets. The transistor sweeps use `sweeps/sweeps.toml` and the model sweeps `sweeps/model.toml`, both of which include the channel's configuration. All ran on 2026-12-23 with the extracted core and the calibration start wait, under the commit named above or the one before it with the same circuit.
 
-Phase sweep (`make phase`): the 0.15 V and 0.4 V pulses at eight phases of the period, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV.
+Phase sweep (`make phase`, transistors, extracted core): the 0.15 V and 0.4 V pulses at eight phases of the period, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Every pulse was captured with exactly one flag, 25 to 57 ns after its peak.
 
 | Corner, amplitude | Phase 0 to 7 | Worst | Met |
 |---|---|---|---|
-| tt, 0.15 V | 3.50, 0.51, 0.28, 0.09, 0.42, 0.98, 1.69, 2.47 | 3.50 | 8 of 8 |
+| tt, 0.15 V | 0.52, 0.51, 0.28, 0.09, 0.42, 0.98, 1.69, 2.47 | 2.47 | 8 of 8 |
 | tt, 0.4 V | 3.61, 3.73, 4.17, 5.02, 6.21, 7.79, 4.36, 3.82 | 7.79 | 8 of 8 |
 | ss_cold, 0.15 V | 2.03, 2.31, 2.74, 3.26, 3.95, 4.75, 5.70, 6.74 | 6.74 | 6 of 8 |
 | ss_cold, 0.4 V | 3.74, 4.02, 4.66, 5.69, 7.11, 8.93, 11.16, 3.79 | 11.16 | 7 of 8 |
-| ff_hot, 0.15 V | 2.96, 4.10, 5.40, 6.84, 0.01, 0.52, 1.21, 1.94 | 6.84 | 6 of 8 |
-| ff_hot, 0.4 V | 1.65, 1.64, 1.97, 2.70, 3.75, 5.21, 7.05, 1.99 | 7.05 | 8 of 8 |
+| ff_hot, 0.15 V | 2.96, 0.92, 0.69, 0.52, 0.01, 0.52, 1.21, 1.94 | 2.96 | 8 of 8 |
+| ff_hot, 0.4 V | 1.65, 1.64, 1.97, 2.70, 3.75, 5.21, 2.66, 1.99 | 5.21 | 8 of 8 |
 
-Every pulse raised a flag 16 to 57 ns after its peak. Whether each raised exactly one was not printed (see below). Five of the 48 errors miss their limit, at ss_cold and ff_hot. The error grows with the phase until the kept sample moves to the next period, and the misses lie at the far end of that range, which the threshold's growth with amplitude (the open path gain difference) stretches. The summary figures of these runs were not printed, because the deck read the amplitude in a way that ngspice's control section cannot, so the table is read from each run's lines. The deck is mended, and the sweep has not been run again since.
+Three of the 48 errors miss their limit, all at ss_cold. The error grows with the phase until the kept sample moves to the next period, and the misses lie at the far end of that range, which the threshold's growth with amplitude (the open path gain difference) stretches. With the trim now following the offset, the ff_hot misses of the earlier run are gone.
 
-Pulse bench over mismatch (`make mismatch`, eight fixed seeds at tt, peak errors in mV against 5.0, 7.0 and 10.0 mV):
+Pulse bench over mismatch (`make mismatch`, transistors, extracted core, eight fixed seeds at tt, peak errors in mV against 5.0, 7.0 and 10.0 mV):
 
 | Seed | 0.15 V | 0.25 V | 0.4 V | Trim code | Flag delays (ns) |
 |---|---|---|---|---|---|
-| nominal | 1.19 | 0.86 | 7.45 | 18 | 33.5, 44.3, 35.5 |
-| 1 | 2.70 | 2.27 | 8.87 | 18 | 33.5, 44.3, 35.5 |
-| 2 | 4.49 | 4.06 | 8.49 | 18 | 33.5, 44.2, 60.5 |
-| 3 | 0.14 | 0.55 | 6.04 | 18 | 33.5, 44.3, 35.5 |
-| 4 | 0.15 | 0.21 | 6.35 | 18 | 33.5, 44.3, 35.5 |
-| 5 | 3.08 | 2.70 | 7.03 | 26 | 33.5, 44.3, 60.5 |
-| 6 | 1.06 | 0.67 | 7.28 | 18 | 33.5, 44.3, 35.5 |
-| 7 | 3.62 | 3.21 | 8.13 | 26 | 33.5, 44.3, 60.5 |
-| 8 | 14.54 | 14.20 | 10.45 | 18 | 8.5, 19.3, 35.5 |
+| nominal | 1.19 | 0.86 | 7.45 | 15 | 33.5, 44.3, 35.5 |
+| 1 | 1.87 | 1.52 | 8.12 | 19 | 33.5, 44.3, 35.5 |
+| 2 | 0.21 | 0.24 | 4.22 | 18 | 33.5, 44.3, 60.5 |
+| 3 | 2.26 | 1.80 | 8.40 | 20 | 33.5, 44.3, 35.5 |
+| 4 | 4.28 | 3.79 | 10.49 | 13 | 33.5, 44.3, 35.5 |
+| 5 | 0.21 | 0.29 | 4.29 | 23 | 33.5, 44.2, 60.5 |
+| 6 | 1.00 | 0.56 | 7.12 | 14 | 33.5, 44.3, 35.5 |
+| 7 | 0.55 | 0.14 | 5.10 | 23 | 33.5, 44.3, 60.5 |
+| 8 | 2.28 | 1.85 | 8.42 | 5 | 33.5, 44.3, 35.5 |
 
-Every seed captured its three pulses. Seven of eight hold every limit. Seed 8 flagged the 0.15 V and 0.25 V pulses one period early and misses all three limits. Its trim code was 18, the code that the old DAC's 3.4 LSB step below code 16 gave most seeds, so its threshold can have been up to about 3 LSB above the intended two codes of margin. That explanation was not checked by a run. The sweep has not been repeated with the rebuilt DAC, and the gain sigma of the newest-sample path over these seeds was not extracted.
+Every seed captured its three pulses. Seven of eight hold every limit. Seed 4 misses the 0.4 V limit by 0.49 mV. Seeds 2, 5 and 7 keep the 0.4 V sample one period later (flag at 60.5 ns) and show the smallest errors, so the spread of the 0.4 V error follows the threshold. The gain sigma of the newest-sample path over these seeds was not extracted.
+
+Model sweeps (`make linearity`, `make calspread`, `make falseflags`), with the model's parameters from the model bench's block runs (`sweeps/model.toml`, bench `model_params`):
+
+| Sweep | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 64 amplitudes from 0.15 to 0.4 V at random phases (seed 1), within 2% + 2 mV | 64 of 64, worst -9.42 mV at 0.396 V | 63 of 64, worst -9.85 mV at 0.396 V | 64 of 64, worst -8.51 mV at 0.400 V |
+| Trim code over 8 mismatch seeds, parameters from block runs with each seed | 18, 19, 21, 13, 25, 15, 24, 3, none saturated | not run | not run |
+| FLAG edges over 100,026 baseline clocks with ripple and decision noise (seed 1) | 0 | 0 | 0 |
+
+The one linearity miss is a 0.348 V pulse at ss_cold whose peak falls 17 ns after a clock edge, held 9.13 mV low against 8.97 mV (see the note on the linearity at ss_cold). The model's trim codes over mismatch lie within 2 codes of the ripple bench's transistor codes for the same seeds (19, 18, 20, 13, 23, 14, 23, 5). `make sweep-plots` writes `doc/plots/linearity.png`, `doc/plots/phase.png` and `doc/plots/calspread.png` from these runs.
 
 ### Run time
 
-The pulse bench at tt with the extracted core took 757 s of CPU for 6.5 us, 116 s per simulated us against a budget of 100 s. It was timed with `/usr/bin/time` on `signoff sim` while a CI run shared the machine, so it reads somewhat high. `.ci/run` on a clean clone took 1560 s (26 minutes) of wall time on 8 cores on 2026-12-23 and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks.
+`.ci/run` on a clean clone took 2892 s (48 minutes) of wall time on 8 cores on 2026-12-23 and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. That is over the 30 minutes that CI aims at. For its first 35 minutes the machine also ran the mismatch sweep's last sample and the model sweeps (about three more simulations), so the figure reads high, but the channel's own long runs (three pulse runs, eight ripple samples, the model bench's transistor run and three hold runs) already take two waves on 8 cores. Under that load a pulse run took 1180 to 1318 s of wall time and a ripple sample 1206 to 1406 s.
 
-## Set-up## Set-up
+The pulse bench at tt with the extracted core took 757 s of CPU for 6.5 us (116 s per simulated us) when it was timed earlier on 2026-12-23 while a CI run shared the machine, against a budget of 100 s.
+
+## Set-up
 
 On a fresh machine, from the project's root:
 
@@ -109,11 +139,17 @@ make layout     # the four drawn blocks, from layout/*.tcl into build/layout wit
 make phase      # phase sweep at three corners (about 30 minutes on 8 cores)
 make mismatch   # pulse bench over eight mismatch seeds at tt (about 35 minutes on 8 cores)
 make crossings  # each block's short bench at four crossings of the ranges
+make logic      # the logic testbenches of cal_fsm around the model (Icarus)
+make flow       # cal_fsm through the stock OpenROAD flow, slack and violations
+make linearity  # model: 64 amplitudes from 0.15 to 0.4 V at random clock phases, every corner
+make calspread  # model: trim code over eight mismatch seeds at tt, parameters from block runs with each seed
+make falseflags # model: 100,000 baseline clocks with ripple and the estimated decision noise, every corner
+make sweep-plots  # doc/plots from the results of the sweeps above
 ```
 
 `.ci/run` installs what it needs, runs `make test` and `make layout`, and then `signoff run` on every configuration in `signoff/`.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator, Magic, KLayout, GNU make, patch and Python 3 with pytest. The SKY130 PDK is read from `$PDK_ROOT` (sky130A). Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on the pending list.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator, Magic, KLayout, Yosys, OpenROAD with its stock flow at `$FLOW_HOME`, GNU make, patch and Python 3 with pytest and NumPy (matplotlib for `make sweep-plots` only). The SKY130 PDK is read from `$PDK_ROOT` (sky130A). Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on the pending list.
 
 ## Layout of the project
 
@@ -122,11 +158,14 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `cells/` | one SPICE subcircuit a block, and the top cell `ninlatch` |
 | `layout/` | one Magic script a drawn block, and the script that plots them |
 | `rtl/cal_fsm.sv` | calibration state machine, run in ngspice through d_cosim |
-| `benches/` | ngspice decks, the d_cosim wrapper and the stimulus generator |
+| `model/` | real-number SystemVerilog model of the channel and its testbench |
+| `measure/` | Python package that reads waveforms and measures held peaks, flag edges and delays |
+| `flow/` | configuration and script of the stock OpenROAD flow for cal_fsm |
+| `benches/` | ngspice decks, the d_cosim wrapper, the stimulus generator, the model bench and the logic testbenches |
 | `tests/` | pytest cases, generated stimuli in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the channel's configuration, one configuration a drawn block, the locked limits and the pending list |
-| `sweeps/` | the configuration of the sweeps outside CI |
-| `doc/` | design review, crossings, notes on design failures, layout plots |
+| `sweeps/` | the configurations and scripts of the sweeps outside CI |
+| `doc/` | datasheet, design review, crossings, notes on design failures, layout and sweep plots |
 
 | Bench | Deck | Figures |
 |---|---|---|
@@ -143,6 +182,9 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | delay | `benches/delay_sample.sp` | held currents of both paths, cell_difference_pct |
 | mirror | `benches/mirror_gain.sp` | gain_error_pct, offset_5ua_na |
 | phase | `benches/phase_sweep.sp` | captured, worst_error_mv, min_margin_mv, worst_delay_ns (outside CI) |
+| model | `benches/model_bench.py` (command) | the model's parameters, its peak errors, fast_misses, and at tt agreement_pct against the extracted channel |
+| logic | `benches/logic.py` (command, no corners) | failures, reset_unknowns |
+| flow | `flow/flow.py` (command, no corners) | setup_slack_ns, hold_slack_ns, route_violations |
 
 The pulse, hold and phase stimuli in `tests/cases/` are written by `benches/make_stimulus.py` (CR-RC4, 250 ns FWHM, 1 ns points); `make test` regenerates them and fails if they differ.
 
@@ -156,4 +198,4 @@ The pulse, hold and phase stimuli in `tests/cases/` are written by `benches/make
 | Arming | three consecutive RISE |
 | Freeze and FLAG | first !RISE while armed |
 | Blocking | ARM, FREEZE and FLAG held clear during calibration and two clocks after it |
-| Calibration | 5 steps of 2 settle and 16 observe clocks, final code = smallest quiet code + 2, saturating at 31 with CAL_SAT |
+| Calibration | 16 clocks of start at code 16, then 5 steps of 2 settle and 16 observe clocks, final code = smallest quiet code + 2, saturating at 31 with CAL_SAT |

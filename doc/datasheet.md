@@ -1,0 +1,142 @@
+# Ninlatch peak-detect channel
+
+Ninlatch is one channel of a SKY130 photon-counting readout chip. It takes the shaped pulse of a CdTe pixel, finds its peak in the current domain, holds the peak amplitude for the chip's 2 pF sampling stage and raises FLAG. It calibrates its own threshold at power-up and runs from a 40 MHz clock at 1.62 to 1.98 V and -40 to 85 C.
+
+A degenerated transconductor turns the input into a current. Two switched-current cells keep the last two samples on their gate capacitance, and a rotator sends the newest through a PMOS mirror into X and the previous one through the cells' own NMOS path out of X. A 5-bit DAC sinks I_level at X, so the comparator sees I_C(n) = I_in(n) - I_in(n-1) - I_level once a clock. ARM is set after three RISE, and the first !RISE while armed freezes the capacitor that holds the voltage of t(n-1) and switches it to the readout buffer. At power-up cal_fsm holds the input at VBL and finds the smallest quiet DAC code by a 5-step binary search, then adds two codes of margin.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VIN | input | shaped pulse, 0.7 V baseline, 0.15 to 0.4 V peaks, 1 kOhm source |
+| VBL | input | 0.7 V baseline, connected to the input during calibration |
+| IBIAS | input | 10 uA from the chip's bias generator (bandgap voltage over res_high_po) |
+| CLK | input | 40 MHz clock |
+| RST_N | input | active-low reset; its release starts calibration |
+| CLR | input | clears FLAG and re-arms the channel after readout |
+| FLAG | output | high while a peak is held |
+| VOUT | output | held peak, buffered into the 2 pF sampling stage |
+| CAL_DONE | output | calibration finished and the code fixed |
+| CAL_SAT | output | the trim saturated at code 31 |
+
+## Timing
+
+| Item | Value |
+|---|---|
+| Clock | 40 MHz, T = 25 ns, one sampling instant of current and voltage at each rising edge |
+| Compare phase | from the comparator's release, 2.3 to 3.2 ns after the rising edge, to the falling edge, where RISE is latched |
+| Sample phase | second half of the period; one cell and one hold capacitor track the input |
+| Flag | first !RISE after three RISE; 25 to 61 ns after the true peak in the phase sweep and the mismatch runs |
+| Readout | the sampling stage may close 20 ns after FLAG; CLR re-arms the channel |
+| Calibration | 16 clocks of start, then 5 steps of 2 settle and 16 observe clocks; final code = smallest quiet code + 2, CAL_SAT at 31; 2.63 us from reset release |
+| Blocking | ARM, FREEZE and FLAG are held clear during calibration and for two clocks after it |
+
+The start wait lets both cells track the baseline before the first trial, because the rotator is held in reset and the second cell's gate would otherwise still be charging.
+
+## Performance
+
+Every figure below names its source. "Extracted" means the channel with delay_line, path_mirrors, comparator and sample_hold simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. All figures are at nominal matching unless stated. Unless noted, the run is `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Write the datasheet, and give the model, logic and flow figures in the README".
+
+| Specification row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Held peak error, 0.15 V pulse | 2% + 2 mV = 5.0 mV | 1.19 mV | 5.12 mV, not met | 0.69 mV | pulse bench, extracted |
+| Held peak error, 0.25 V pulse | 7.0 mV | 0.86 mV | 4.80 mV | 0.09 mV | pulse bench, extracted |
+| Held peak error, 0.4 V pulse | 10.0 mV | 7.45 mV | 8.54 mV | 4.88 mV | pulse bench, extracted |
+| Flag after the true peak (0.15, 0.25, 0.4 V) | at most 100 ns | 33.5, 44.3, 35.5 ns | 33.8, 44.6, 35.8 ns | 33.4, 44.1, 35.4 ns | pulse bench, extracted |
+| False flags over 200 baseline clocks with 5 mV 1 MHz ripple, after trim, 8 mismatch samples | 0 | 0 | not run | not run | ripple bench, extracted |
+| Calibration settled after reset release | at most 3 us | 2.63 us | 2.63 us | 2.63 us | pulse bench, extracted |
+| Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold bench, extracted sample_hold |
+| Average power at 1 Mcount/s | at most 0.8 mW at tt | 0.546 mW | 0.405 mW | 0.726 mW | pulse bench, extracted |
+| Peak error above 0.3 V (stretch) | at most 1% | 1.86%, not met | 2.13% | 1.22% | pulse bench, extracted |
+| 125 ns pulses at 80 MHz (stretch) | none missed | 15 of 16 missed | 16 of 16 | 0 of 16 | model bench, model |
+| Model against transistors on peak error | at most 0.5% of the peak | 0.335% | | | model bench, model and extracted |
+
+The held error is negative: the channel holds the sample taken at the last clock edge before the peak, plus the injection of the hold switch and the buffer offset. The worst case lies at the clock phase where the peak falls just before an edge, and the benches put the 0.15 V and 0.4 V peaks there. Over all eight phases of the period (`make phase`, extracted core, 2026-12-23) 45 of 48 captures hold their limit, and the three misses are at ss_cold (6.74 mV at 0.15 V, 11.16 mV at 0.4 V). Over 64 amplitudes at random phases the model holds 64 of 64 at tt and ff_hot and 63 of 64 at ss_cold (`make linearity`).
+
+![Held peak against amplitude](plots/linearity.png)
+
+![Peak error against clock phase](plots/phase.png)
+
+Other figures of the blocks, all from the same run:
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Buffer phase margin, sampling stage connected and open | at least 60 deg | 79.2, 95.6 deg | 89.4, 105 deg | 68.9, 87.6 deg | buffer bench, schematic |
+| Buffer settling to 0.1 mV after a 0.4 V step | at most 180 ns | 119 ns | 137 ns | 93 ns | buffer_settle bench, schematic |
+| Buffer offset, worst of 0.7, 0.9, 1.1 V | within 0.5 mV | -0.17 mV | -0.29 mV | -0.10 mV | buffer_settle bench, schematic |
+| Comparator decision at 1 LSB (50 nA) | at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns | comparator bench, extracted |
+| Hold switch resistance | at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm | sample_hold bench, extracted |
+| Hold injection at 0.9 V and 1.1 V | within 0.5 mV | 1.41, -0.06 mV | 0.47, -0.12 mV | 1.70, 1.85 mV | sample_hold bench, extracted |
+| Path gain difference | within 0.5% | -0.84% | -1.29% | -1.21% | core bench, extracted |
+| Trim code, nominal matching | 15 to 21 | 15 | 22 | 11 | pulse bench, extracted |
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so no transient figure above includes noise. The decision noise is an estimate from `.noise` on a tracking cell, weighted by 4 sin^2(pi f T), the variance of the difference of two samples one period apart, and referred to the input through Gm. It is 0.33, 0.26 and 0.43 mV rms at tt, ss_cold and ff_hot (noise bench, extracted delay_line). The comparator's own noise is not in it. The model carries it as one seeded Gaussian draw a decision, and over 100,026 baseline clocks with the 5 mV 1 MHz ripple it raised no FLAG at any of the three corners (`make falseflags`, model, seed 1).
+
+## Mismatch and calibration spread
+
+The offset at the baseline is trimmed at power-up, so mismatch shows as a spread of trim codes and of peak errors. Over eight fixed mismatch seeds at tt:
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Trim code, transistors (ripple bench, CI) | 19 | 18 | 20 | 13 | 23 | 14 | 23 | 5 |
+| Trim code, model (`make calspread`) | 18 | 19 | 21 | 13 | 25 | 15 | 24 | 3 |
+| 0.4 V peak error, transistors (`make mismatch`) | 8.12 mV | 4.22 mV | 8.40 mV | 10.49 mV | 4.29 mV | 7.12 mV | 5.10 mV | 8.42 mV |
+
+No seed saturates the trim, and none raised a false flag. Seven of eight seeds hold every peak-error limit. Seed 4 holds the 0.4 V pulse 0.49 mV outside its 10 mV, and its 0.15 V and 0.25 V errors are 4.28 and 3.79 mV. The nominal trim code moves with the corner (11 at ff_hot, 15 at tt, 22 at ss_cold), so at ff_hot a seed like seed 8 would come close to the lowest code that still counts as trimmed. The model's codes follow the transistors' within two codes.
+
+![Calibration spread](plots/calspread.png)
+
+## Real-number model
+
+The model in `model/` forms I_C(n) from two sampled cell currents with the path gain difference, the offset and the alternating difference between the two rotations, and runs the unchanged cal_fsm. Every parameter comes from block runs that the model bench makes at its own corner. Its agreement with the extracted channel at tt is 0.335% of the peak at the worst of the three pulses, against 0.5%.
+
+| Pulse | Model, tt | Extracted channel, tt | Model, ss_cold | Model, ff_hot |
+|---|---|---|---|---|
+| 0.15 V | -1.68 mV | -1.19 mV | -0.51 mV | -1.21 mV |
+| 0.25 V | -1.15 mV | -0.86 mV | -2.52 mV | -0.21 mV |
+| 0.4 V | -8.79 mV | -7.45 mV | -9.15 mV | -6.43 mV |
+| Trim code | 14 | 15 | 22 | 10 |
+
+At ss_cold the model keeps the 0.15 V sample one period later than the transistors, so its error there does not stand for the channel's 5.12 mV. At 80 MHz every 125 ns pulse was flagged in time at tt, but 15 of 16 were held outside 2% + 2 mV, because phase_gen's fixed delays leave too little of the shorter period for the hold capacitors to track. The fast capture is a stretch row and gates nothing.
+
+## Calibration logic
+
+cal_fsm goes through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 40 MHz clock and a 5% derate. The routed block has 170 instances, 20 of them flip-flops, in 1441 um2.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Worst setup slack, slow | at least 0 ns | 10.85 ns | flow bench, CI |
+| Worst hold slack, fast | at least 0 ns | 0.28 ns | flow bench, CI |
+| Routing and antenna violations | 0 | 0 | flow bench, CI |
+| Failed checks of the self-checking bench around the model | 0 | 0 of 135 checks in 12 cases | logic bench, CI |
+| Outputs unknown after reset | 0 | 0 | logic bench, CI |
+
+## Layout
+
+| Block | Size (um) | Row of its own (extracted) | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| delay_line | 82.6 x 56.6 | noise per decision, at most 0.5 mV (estimate) | 0.33 mV | 0.26 mV | 0.43 mV |
+| path_mirrors | 45.2 x 46.0 | mirror gain error, within 1% | -0.12% | -0.57% | -0.09% |
+| comparator | 47.2 x 18.5 | decision at 1 LSB, at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns |
+| sample_hold | 36.5 x 69.4 | hold switch resistance, at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm |
+
+Each passes DRC with zero errors and LVS in its own configuration. The memory devices of cells A and B and the two mirror and cascode pairs are drawn in common centroid with dummies at the ends, and the held nodes of sample_hold are shielded from VI.
+
+![delay_line](layout/delay_line.png) ![path_mirrors](layout/path_mirrors.png)
+
+![comparator](layout/comparator.png) ![sample_hold](layout/sample_hold.png)
+
+## Open items
+
+These are not met yet, and each stands in `signoff/pending` with its figure. No limit has been eased for any of them.
+
+- The 0.15 V peak error at ss_cold is 5.12 mV against 5.0 mV (extracted). It was 4.12 mV with every block a schematic. The pulse's peak falls where the kept sample is farthest from it, and the margin there is smaller than the decision noise would take in silicon. Over all clock phases three captures at ss_cold miss (see Performance).
+- The nominal trim code spreads from 11 (ff_hot) to 22 (ss_cold) against the project's own window of 15 to 21, which keeps range for mismatch at every corner. The channel still calibrates and captures at every corner, and no mismatch seed at tt saturates.
+- The path gain difference of the newest-sample path is -0.84 to -1.29% against 0.5%. It makes the threshold grow with the pulse amplitude, which is why the 0.4 V errors are larger than the 0.15 V ones.
+- The hold switch's injection at 0.9 V and 1.1 V reaches 1.70 and 1.85 mV at ff_hot against 0.5 mV. The peak-error rows above include it.
+- The decision noise estimate is 0.43 mV rms at ff_hot against the 0.35 mV aim, and the 0.5 mV project row is met at every corner.
+- A channel run costs more CPU than the 100 s per simulated us that the plan allows.
+- The peak error above 0.3 V is 1.86% at tt against the 1% stretch row, and the fast capture misses 15 of 16 pulses at tt. Both are stretch rows and gate nothing.
