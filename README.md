@@ -124,9 +124,9 @@ The one linearity miss is a 0.348 V pulse at ss_cold whose peak falls 17 ns afte
 
 ### Run time
 
-`.ci/run` on a clean clone took 2892 s (48 minutes) of wall time on 8 cores on 2026-12-23 and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. That is over the 30 minutes that CI aims at. For its first 35 minutes the machine also ran the mismatch sweep's last sample and the model sweeps (about three more simulations), so the figure reads high, but the channel's own long runs (three pulse runs, eight ripple samples, the model bench's transistor run and three hold runs) already take two waves on 8 cores. Under that load a pulse run took 1180 to 1318 s of wall time and a ripple sample 1206 to 1406 s.
+`.ci/run` on a clean clone of the commit named above took 2017 s (34 minutes) of wall time on 8 cores on 2026-12-23, over the 30 minutes that CI aims at. It ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. The channel's sign-off spent 1774 s on its rows and 199 s on its faults. Its long runs (three pulse runs, eight ripple samples, the model bench's transistor run at tt and three hold runs) take two waves on 8 cores. In that run a pulse run took 814 s of wall time at tt, a ripple sample 877 s and the model bench 860 s at tt. An earlier clean-clone run of the commit before it took 2892 s while the mismatch and model sweeps shared the machine.
 
-The pulse bench at tt with the extracted core took 757 s of CPU for 6.5 us (116 s per simulated us) when it was timed earlier on 2026-12-23 while a CI run shared the machine, against a budget of 100 s.
+The pulse bench at tt (`signoff sim`, extracted core, partly beside the start of that CI run) took about 740 s of CPU for 6.5 us, read from `ps` every 10 s, which is 114 s per simulated us against a budget of 100 s. Both budgets stand open in `signoff/pending`.
 
 ## Set-up
 

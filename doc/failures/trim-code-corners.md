@@ -34,4 +34,10 @@ A lower PIN removes most of the rotation difference, so the charge step onto PIN
 
 ## Open
 
-The negative offset that the lower PIN uncovers is not located yet. Its growth with the cell current points at the cells' output conductance or at the newest cell's cascode near the edge of saturation when its drain sits low. The row stays in `signoff/pending` with the figures of the pulse bench, and the next attempts go at that offset before the layout of path_mirrors is changed.
+The negative offset that the lower PIN uncovers is not located yet. With PIN at IN, the cell that turns from newest to previous steps from PIN to X (0.45 V to 0.88 V instead of 0.68 V to 0.88 V), and that charge is drawn from X at the start of the comparator's reset. Whatever the reset has not settled by its release, 2.3 to 3.2 ns after the edge depending on the corner, counts as a negative current. The growth at ff_hot, where the release comes earliest and the cells carry 11.6 uA, fits that reading, but no run has separated it from the cells' output conductance.
+
+The next attempts aim at the charge steps themselves rather than at one of them:
+- IN, PIN and X at one level, so that no rotation moves charge. X is set by the comparator's input device, and the previous cell's cascode needs its drain above about 0.4 V.
+- A later comparator release, so that both steps settle inside the reset. The comparator decides 1 LSB in 6.7 to 6.9 ns, which leaves little of the compare phase to give away.
+
+The row stays in `signoff/pending` with the figures of the pulse bench.
