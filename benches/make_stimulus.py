@@ -16,9 +16,9 @@ TRAINS = {
 }
 
 
-def shape(t_ns, peak_ns, amplitude):
+def shape(t_ns, peak_ns, amplitude, tau_ns=TAU_NS):
     """CR-RC4 pulse normalised to its amplitude at peak_ns, zero before it starts."""
-    x = (t_ns - (peak_ns - 4 * TAU_NS)) / TAU_NS
+    x = (t_ns - (peak_ns - 4 * tau_ns)) / tau_ns
     if x <= 0:
         return 0.0
     return amplitude * (x / 4) ** 4 * math.exp(4 - x)

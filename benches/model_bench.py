@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import make_stimulus  # noqa: E402
 import measure  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -274,14 +276,9 @@ def fast_train(count, seed):
         peak = 3000.0 + 1000.0 * k + FAST_CLOCK_NS * uniform()
         pulses.append((peak, amplitude))
     end = int(pulses[-1][0] + 1000)
-    points = []
-    for t in range(0, end + 1):
-        volts = 0.7
-        for peak, amplitude in pulses:
-            x = (t - (peak - 4 * FAST_TAU_NS)) / FAST_TAU_NS
-            if x > 0:
-                volts += amplitude * (x / 4) ** 4 * math.exp(4 - x)
-        points.append((float(t), volts))
+    points = [(float(t), make_stimulus.BASELINE + sum(make_stimulus.shape(t, peak, amplitude, FAST_TAU_NS)
+                                                       for peak, amplitude in pulses))
+              for t in range(0, end + 1)]
     return pulses, points, end
 
 

@@ -74,14 +74,8 @@ def write_parameters(path, parameters):
 # STIMULUS
 def write_pulses(path, pulses, end_ns):
     """Pulse train at 1 ns points, pulses given as (peak time in ns, amplitude in V)."""
-    times = set()
-    for peak, _ in pulses:
-        start = int(np.floor(peak - 4 * make_stimulus.TAU_NS))
-        times.update(range(start, start + 1200))
-    times = sorted(t for t in times | {0, int(end_ns)} if 0 <= t <= end_ns)
-    lines = [f"{t} {make_stimulus.BASELINE + sum(make_stimulus.shape(t, peak, amplitude) for peak, amplitude in pulses):.6f}"
-             for t in times]
-    path.write_text("\n".join(lines) + "\n")
+    points = make_stimulus.points(pulses, int(end_ns))
+    path.write_text("".join(f"{t} {volts:.6f}\n" for t, volts in points))
     return path
 
 
