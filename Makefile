@@ -6,7 +6,7 @@ CORNER ?= tt
 
 STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice
 
-.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase mismatch crossings model-params linearity calspread falseflags sweep-plots signoff clean
+.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase mismatch crossings model-params contributors linearity calspread falseflags sweep-plots signoff clean
 
 all: rtl model stimuli
 
@@ -105,6 +105,10 @@ linearity calspread falseflags: model
 sweep-plots:
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 doc/plots.py
+
+# Offset contributors by sensitivity at tt; writes build/contributors/contributors_tt.md.
+contributors:
+	python3 sweeps/contributors.py --corner tt
 
 model-params:
 	mkdir -p build/sweeps

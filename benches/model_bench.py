@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import make_stimulus  # noqa: E402
 import measure  # noqa: E402
+from model.run import ModelError, compile_model, run_model  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PULSES = [(3617e-9, 0.15, "150"), (4606.25e-9, 0.25, "250"), (5615e-9, 0.4, "400")]
@@ -209,35 +210,42 @@ def write_parameters(value, path, corner):
 
 # MODEL RUNS
 def pwl_points(path):
-    text = Path(path).read_text()
-    if "pwl(" not in text:
+    """Time (ns) and voltage pairs of the PWL source in a stimulus subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such stimulus file")
+    text = path.read_text()
+    start = text.lower().find("pwl(")
+    if start < 0:
         raise BenchError(f"{path}: no PWL source")
-    pairs = re.findall(r"([-+0-9.eE]+)n\s+([-+0-9.eE]+)", text.split("pwl(", 1)[1])
-    if len(pairs) < 2:
+    end = text.find(")", start)
+    if end < 0:
+        raise BenchError(f"{path}: the PWL source has no closing parenthesis")
+
+    # TOKENS
+    # Continuation lines start with '+', and every time is written in ns.
+    body = text[start + len("pwl("):end]
+    tokens = [token for line in body.splitlines() for token in re.sub(r"^\s*\+", "", line).split()]
+    if len(tokens) % 2:
+        raise BenchError(f"{path}: the PWL source holds an odd number of fields ({len(tokens)})")
+    points = []
+    for time, volts in zip(tokens[0::2], tokens[1::2]):
+        try:
+            if not time.lower().endswith("n"):
+                raise ValueError
+            point = (float(time[:-1]), float(volts))
+        except ValueError:
+            raise BenchError(f"{path}: the PWL pair '{time} {volts}' is not a time in ns and a voltage") from None
+        if points and point[0] <= points[-1][0]:
+            raise BenchError(f"{path}: the PWL time does not increase at {time}")
+        points.append(point)
+    if len(points) < 2:
         raise BenchError(f"{path}: fewer than two PWL points")
-    return [(float(time), float(volts)) for time, volts in pairs]
+    return points
 
 
 def write_stimulus(points, path):
     path.write_text("".join(f"{time:.4f} {volts:.6f}\n" for time, volts in points))
-
-
-def compile_model(folder):
-    binary = folder / "tb_channel"
-    sources = [ROOT / "model/tb_channel.sv", ROOT / "model/ninlatch_model.sv", ROOT / "rtl/cal_fsm.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
-    return binary
-
-
-def run_model(binary, params, stimulus, wave, end_ns, clock_ns=25.0):
-    command = ["vvp", "-n", str(binary), f"+params={params}", f"+stimulus={stimulus}", f"+wave={wave}",
-               f"+end_ns={end_ns}", f"+clock_ns={clock_ns}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
-        raise BenchError(f"model run failed: {(result.stdout + result.stderr).strip()[-500:]}")
-    return measure.read_waveform(wave)
 
 
 def pulse_figures(wave, pulses):
@@ -283,6 +291,8 @@ def fast_train(count, seed):
 
 
 def fast_misses(wave, pulses):
+    """Pulses, given as (peak in ns, amplitude in V), missed, flagged twice, flagged outside 0 to
+    100 ns after the peak or held outside 2% + 2 mV, plus the stray flag edges."""
     found, stray = measure.peak_errors(wave, [peak * 1e-9 for peak, _ in pulses])
     misses = 0
     for pulse, (_, amplitude) in zip(found, pulses):
@@ -293,6 +303,15 @@ def fast_misses(wave, pulses):
 
 
 # TRANSISTOR CHANNEL
+def agreement(model, channel, pulses):
+    """Worst difference of the signed held errors of model and transistors, in % of the amplitude."""
+    worst = 0.0
+    for _, amplitude, label in pulses:
+        key = f"held_error_{label}_mv"
+        worst = max(worst, abs(model[key] - channel[key]) / (amplitude * 1000) * 100)
+    return worst
+
+
 def channel_run(env, leaf_cells):
     folder = env["dir"] / "channel"
     folder.mkdir(parents=True, exist_ok=True)
@@ -352,15 +371,12 @@ def main():
         if env["corner"] == "tt":
             leaf_cells = subcircuits(Path(env["netlist"]).read_text())
             channel, _, _ = pulse_figures(channel_run(env, leaf_cells), PULSES)
-            worst = 0.0
-            for _, amplitude, label in PULSES:
+            for _, _, label in PULSES:
                 print(f"transistor_peak_error_{label}_mv = {channel[f'peak_error_{label}_mv']:.6g}")
                 print(f"transistor_held_error_{label}_mv = {channel[f'held_error_{label}_mv']:.6g}")
-                key = f"held_error_{label}_mv"
-                worst = max(worst, abs(model[key] - channel[key]) / (amplitude * 1000) * 100)
             print(f"transistor_captured = {channel['captured']}")
-            print(f"agreement_pct = {worst:.6g}")
-    except (BenchError, measure.WaveformError, ValueError, OSError) as error:
+            print(f"agreement_pct = {agreement(model, channel, PULSES):.6g}")
+    except (BenchError, ModelError, measure.WaveformError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     return 0

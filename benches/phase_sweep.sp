@@ -33,8 +33,8 @@ xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
 xro vdd vbench 0 flag vout clr readout_stage
 
 .save v(src) v(flag) v(xro.xstage.hold) v(vdd) v(amp)
-* Gear with a tight charge tolerance, as in the pulse bench.
-.options method=gear chgtol=1e-13 reltol=1e-4
+* Gear with a tight charge tolerance and the KLU solver, as in the pulse bench.
+.options klu method=gear chgtol=1e-13 reltol=1e-4
 .tran 0.1n 11400n 0 0.2n
 
 .control

@@ -35,9 +35,10 @@ xro vdd vbench 0 flag vout clr readout_stage
 .save @m.xdut.xgm.xf2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xgm.xb3.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xgm.xj1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xj2.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xgm.xj3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xj4.msky130_fd_pr__nfet_01v8[id]
-* Gear with a tight charge tolerance; a 0.2 ns step cap keeps the core offset
-* within 1 nA of a run at 0.05 ns (schematic, tt).
-.options method=gear chgtol=1e-13 reltol=1e-4
+* Gear with a tight charge tolerance. A 0.2 ns step cap keeps the core offset
+* within 1 nA of a run at 0.05 ns (schematic, tt). KLU gives the same figures as
+* the default Sparse solver for about a fifth less CPU.
+.options klu method=gear chgtol=1e-13 reltol=1e-4
 .tran 0.1n 8000n 0 0.2n
 
 .control

@@ -1,7 +1,7 @@
 .subckt gm_stage VDD VSS IB VIN VBL VI IN CAL CAL_B RST_N
 * INPUT SWITCH
-xsn1 VIN CAL_B VI VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt and wide; at w=4 the gate had 3.2 kOhm near 0.85 V at ss_cold, and VI settled late after each hold capacitor connected
-xsp1 VIN CAL VI VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ p side twice as wide
+xsn1 VIN CAL_B VI VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ lvt and wide, about 0.35 kOhm near 0.85 V at ss_cold, so that a hold capacitor that connects settles within its sample phase
+xsp1 VIN CAL VI VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ p side twice as wide
 xsn2 VBL CAL VI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ baseline during calibration
 xsp2 VBL CAL_B VI VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -116,11 +116,11 @@ module tb_channel;
     fd = $fopen(wave_path, "w");
     if (fd == 0)
       $fatal(1, "tb_channel: cannot write %s", wave_path);
-    $fwrite(fd, "time src flag hold cal_done code vout\n");
+    $fwrite(fd, "time src flag hold cal_done cal_sat code vout\n");
     while ($realtime < end_ns) begin
       #1;
-      $fwrite(fd, "%.6e %.6f %0d %.6f %0d %0d %.6f\n", $realtime * 1e-9, vin, flag, hold,
-              cal_done, dut.code, vout);
+      $fwrite(fd, "%.6e %.6f %0d %.6f %0d %0d %0d %.6f\n", $realtime * 1e-9, vin, flag, hold,
+              cal_done, cal_sat, dut.code, vout);
     end
     $fclose(fd);
     $finish;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from channel import OUT, ROOT, RESET_RELEASE_NS, build_model, calibration, main, model_parameters, run_model, \
+from channel import OUT, ROOT, RESET_RELEASE_NS, calibration, compile_model, main, model_parameters, run_model, \
     saturated, write_csv, write_parameters
 
 SAMPLES = 8
@@ -9,22 +9,21 @@ END_NS = 5000.0
 def sweep():
     folder = OUT / "calspread"
     folder.mkdir(parents=True, exist_ok=True)
-    binary = build_model(folder)
+    binary = compile_model(folder)
     stimulus = folder / "baseline.txt"
     stimulus.write_text(f"0 0.7\n{END_NS:.0f} 0.7\n")
 
     rows = []
     for name, parameters in model_parameters("tt", folder / "params_tt", SAMPLES).items():
-        wave_path = folder / f"wave_{name}.txt"
         wave = run_model(binary, write_parameters(folder / f"params_{name}.txt", parameters), stimulus,
-                         wave_path, END_NS)
+                         folder / f"wave_{name}.txt", END_NS)
         done_ns, code = calibration(wave)
         rows.append({
             "run": "nominal" if name == "tt" else name.rsplit("_", 1)[1],
             "offset_na": f"{parameters.get('offset_na', float('nan')):.2f}",
             "rotation_na": f"{parameters.get('rotation_na', float('nan')):.2f}",
             "code": code,
-            "cal_sat": saturated(wave_path),
+            "cal_sat": saturated(wave),
             "settle_us": f"{(done_ns - RESET_RELEASE_NS) / 1e3:.3f}",
         })
 

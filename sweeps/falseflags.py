@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import numpy as np
 
-from channel import CLOCK_NS, CORNERS, OUT, RESET_RELEASE_NS, ROOT, SweepError, build_model, calibration, main, \
+from channel import CLOCK_NS, CORNERS, OUT, RESET_RELEASE_NS, ROOT, SweepError, calibration, compile_model, main, \
     measure, model_parameters, run_model, write_csv, write_parameters, write_ripple
 
 BASELINE_CLOCKS = 100_000
@@ -12,7 +12,7 @@ CALIBRATION_NS = 3000.0  # reset release, 16 idle clocks and 94 calibration cloc
 def sweep():
     folder = OUT / "falseflags"
     folder.mkdir(parents=True, exist_ok=True)
-    binary = build_model(folder)
+    binary = compile_model(folder)
     end_ns = CALIBRATION_NS + (BASELINE_CLOCKS + 20) * CLOCK_NS
     stimulus = write_ripple(folder / "ripple.txt", end_ns)
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import numpy as np
 
-from channel import CLOCK_NS, CORNERS, OUT, ROOT, SweepError, build_model, calibration, main, make_stimulus, \
+from channel import CLOCK_NS, CORNERS, OUT, ROOT, SweepError, calibration, compile_model, main, make_stimulus, \
     measure, model_parameters, run_model, write_csv, write_parameters, write_pulses
 
 AMPLITUDES = np.linspace(0.15, 0.4, 64)
@@ -13,7 +13,7 @@ SPACING_NS = 1000.0
 def sweep():
     folder = OUT / "linearity"
     folder.mkdir(parents=True, exist_ok=True)
-    binary = build_model(folder)
+    binary = compile_model(folder)
 
     # STIMULUS
     phases = np.random.default_rng(SEED).uniform(0, CLOCK_NS, len(AMPLITUDES))

@@ -18,12 +18,14 @@ where I(n) is the current held by the cell that sampled at t(n), I_0 the cell cu
 | Hold capacitors | track VI in the cell windows shifted to `hold_start_ns` and `hold_end_ns`, through a first-order lag; injection is added when a switch opens; the frozen one droops |
 | Readout | the buffer input follows VI in every sample phase until the freeze and then takes the kept capacitor; VOUT adds the buffer offset |
 
-The testbench `tb_channel` drives `vin` from a stimulus file (two columns, ns and V), runs the clock at `+clock_ns` (25 by default) with edges at multiples of the period, releases reset at 200 ns and models the bench's 2 pF sampling stage (closed from 20 to 200 ns after FLAG, CLR from 300 to 350 ns after it). It writes `+wave=PATH` every 1 ns in the layout of ngspice's `wrdata` with `wr_singlescale` and `wr_vecnames`, with the columns time, src, flag, hold, cal_done, code and vout.
+The testbench `tb_channel` drives `vin` from a stimulus file (two columns, ns and V), runs the clock at `+clock_ns` (25 by default) with edges at multiples of the period, releases reset at 200 ns and models the bench's 2 pF sampling stage (closed from 20 to 200 ns after FLAG, CLR from 300 to 350 ns after it). It writes `+wave=PATH` every 1 ns in the layout of ngspice's `wrdata` with `wr_singlescale` and `wr_vecnames`, with the columns time, src, flag, hold, cal_done, cal_sat, code and vout. Readers find the columns by name.
 
 ```
 iverilog -g2012 -o build/tb_channel model/tb_channel.sv model/ninlatch_model.sv rtl/cal_fsm.sv
 vvp -n build/tb_channel +params=PARAMS +stimulus=STIMULUS +end_ns=6500 +wave=WAVE [+clock_ns=25] [+KEY=VALUE]
 ```
+
+The model bench and the model sweeps build and run the testbench through `model/run.py`. Its `compile_model` writes `tb_channel` and `tb_channel.log` into a run folder, and its `run_model` passes the parameter file, stimulus, wave path, end time, clock period and any further keys as plusargs, keeps the run's output beside the wave (`WAVE.log`) and returns the waveform by column name. A failed build, a non-zero exit, a FATAL or ERROR line in the output or a missing wave raises `ModelError`. A wave left by an earlier run is removed first, to avoid reading it after a failed run.
 
 ## Parameters
 
@@ -50,18 +52,18 @@ The file also carries figures that the model does not read (the core bench's off
 
 ## Model bench
 
-`benches/model_bench.py` is the command of the bench `model`. It runs the block decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, two at a time, writes `model_params.txt` into `$SIGNOFF_DIR` and runs the model on the pulse bench's three pulses (`tests/cases/pulse_train.spice`). Its figures are measured by the package `measure`, as the pulse bench defines them.
+`benches/model_bench.py` is the command of the bench `model`. It runs the block decks one after another through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes `model_params.txt` into `$SIGNOFF_DIR` and runs the model on the pulse bench's three pulses (`tests/cases/pulse_train.spice`). Its figures are measured by the package `measure`, as the pulse bench defines them.
 
 | Figure | Meaning |
 |---|---|
 | peak_error_150_mv, peak_error_250_mv, peak_error_400_mv | model, absolute held error of each pulse |
 | flag_delay_150_ns ... | model, first FLAG edge after the true peak |
 | captured, code | model, pulses captured as the pulse bench counts them, final trim code |
-| fast_misses | model, 16 pulses of 125 ns FWHM from 0.15 to 0.4 V at random phases of an 80 MHz clock, missed, flagged more than 100 ns after the peak or held outside 2% plus 2 mV |
+| fast_misses | model, 16 pulses of 125 ns FWHM from 0.15 to 0.4 V at random phases of an 80 MHz clock, missed, flagged more than once, before the peak or more than 100 ns after it, or held outside 2% plus 2 mV, plus every stray flag edge |
 | transistor_peak_error_*_mv | tt only, the channel deck `benches/model_channel.sp` (extracted drawn blocks) on the same pulses |
 | agreement_pct | tt only, worst over the three pulses of the difference of the signed held errors of model and transistors, in percent of the amplitude |
 
-With `--params-only` the command stops after the parameters (the bench `model_params` of `sweeps/model.toml`).
+With `--params-only` the command stops after the parameters (the bench `model_params` of `sweeps/model.toml`). The stimulus is read from the PWL source of the pulse bench's subcircuit, whose times must be in ns and increase. A pair that does not read as a time and a voltage stops the bench. The measurements of the bench (fast_misses, the PWL reader, the hold's tracking fit and agreement_pct) have their cases in `tests/test_model_bench.py`.
 
 ## Limits of the model
 

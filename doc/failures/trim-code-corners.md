@@ -32,12 +32,44 @@ We changed the diode stack that sets VNG so that PIN sits near IN (schematic pat
 
 A lower PIN removes most of the rotation difference, so the charge step onto PIN is its cause. It also lowers the trip by about 17 codes at tt and by more at ff_hot, and the spread over the corners grows from 6 codes to 12 and more. The charge step was hiding a negative offset of its own that grows at ff_hot, where the cell current is 11.6 uA. The core bench, with its fixed 5 uA and X held, shows neither. The stack was left as built.
 
+## Node levels and cell current over the corners
+
+Before the next attempts we measured what differs between the corners on the trip bench (extracted core, code 16, test current +1.5 uA, the last four periods before the ramp):
+
+| Corner | X | PIN | IN | X - PIN | cell current on the baseline |
+|---|---|---|---|---|---|
+| tt | 0.906 V | 0.662 V | 0.447 V | 0.244 V | 7.0 uA |
+| ss_cold | 0.945 V | 0.692 V | 0.501 V | 0.253 V | 5.3 uA |
+| ff_hot | 0.878 V | 0.620 V | 0.418 V | 0.258 V | 10.8 uA |
+
+The cell current comes from an operating point of gm_stage alone with IN held at 0.45 V. X - PIN stays within 14 mV over the corners, so a drain-voltage difference between the two paths does not explain the spread. The cell current does vary. The flip mirror's output sits at IN and its replica's output at the J diode near 1 V, so channel-length modulation gives the flip output 1.61 to 1.72 times its diode current against 1.48 for the replica. The excess over J is 2.5 uA at ss_cold, 3.7 uA at tt and 6.9 uA at ff_hot, on top of the 2.8 to 3.9 uA of the cell bias. Doubling the cell bias (xb3 at w=2.4) moved the trip by -4 codes at tt and -3 codes at ff_hot, about -60 nA of offset for each uA of cell current.
+
+## Attempt 2: a later comparator release
+
+Two more delay gates before CR release the comparator about 0.8 ns later, so that the charge steps of the rotation settle inside its reset.
+
+| Trip bench, extracted core | tt | ss_cold | ff_hot | spread |
+|---|---|---|---|---|
+| as built | 11.5 | 18.5 | 3.5 | 15 |
+| release two gates later | 11.5 | 22.5 | 6.5 | 16 |
+
+The trip rose by 4 codes at ss_cold and 3 at ff_hot and stayed at tt, so the steady current late in the compare phase is even more positive at ss_cold than the average that the comparator sees now. A later release widens the spread. phase_gen was left as built.
+
+## Attempt 3: J matched to the flip output
+
+The replica's output mirror (xfr2) was widened from w=28 to w=32.5, so that J takes the flip output's excess at tt and the cells carry about the cell bias alone (3.0, 3.4 and 6.0 uA at ss_cold, tt and ff_hot).
+
+| Trip bench, extracted core | tt | ss_cold | ff_hot | spread |
+|---|---|---|---|---|
+| as built | 11.5 | 18.5 | 3.5 | 15 |
+| xfr2 at w=32.5 | 16.5 | 22.5 | 6.5 | 16 |
+
+Every corner moved up by 3 to 5 codes, and the spread grew by one code. The cell current sets where the codes sit, not how far apart they are, so gm_stage was left as built.
+
 ## Open
 
-The negative offset that the lower PIN uncovers is not located yet. With PIN at IN, the cell that turns from newest to previous steps from PIN to X (0.45 V to 0.88 V instead of 0.68 V to 0.88 V), and that charge is drawn from X at the start of the comparator's reset. Whatever the reset has not settled by its release, 2.3 to 3.2 ns after the edge depending on the corner, counts as a negative current. The growth at ff_hot, where the release comes earliest and the cells carry 11.6 uA, fits that reading, but no run has separated it from the cells' output conductance.
+The source of the corner spread is not located yet. The trip moves with the comparator's release and with the cell current, but neither narrows it, and the drain levels of the two paths differ by the same amount at every corner. With PIN near IN (attempt 1) the rotation difference went away and a negative offset that grows with the corner's speed was left, which points at the charge that the cells' drain nodes carry from one level to the next at each rotation.
 
-The next attempts aim at the charge steps themselves rather than at one of them:
-- IN, PIN and X at one level, so that no rotation moves charge. X is set by the comparator's input device, and the previous cell's cascode needs its drain above about 0.4 V.
-- A later comparator release, so that both steps settle inside the reset. The comparator decides 1 LSB in 6.7 to 6.9 ns, which leaves little of the compare phase to give away.
+What is left to try is IN, PIN and X at one level, so that no rotation moves charge. X is set by the comparator's input device, and the previous cell's cascode needs its drain above about 0.4 V, so this is a new comparator input stage and a redrawn comparator.
 
-The row stays in `signoff/pending` with the figures of the pulse bench.
+The row stays in `signoff/pending` with the figures of the pulse bench, after three recorded attempts.
