@@ -144,6 +144,7 @@ make flow       # cal_fsm through the stock OpenROAD flow, slack and violations
 make linearity  # model: 64 amplitudes from 0.15 to 0.4 V at random clock phases, every corner
 make calspread  # model: trim code over eight mismatch seeds at tt, parameters from block runs with each seed
 make falseflags # model: 100,000 baseline clocks with ripple and the estimated decision noise, every corner
+make contributors  # offset contributors by sensitivity at tt (about 50 minutes on 2 cores)
 make sweep-plots  # doc/plots from the results of the sweeps above
 ```
 
@@ -158,13 +159,13 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `cells/` | one SPICE subcircuit a block, and the top cell `ninlatch` |
 | `layout/` | one Magic script a drawn block, and the script that plots them |
 | `rtl/cal_fsm.sv` | calibration state machine, run in ngspice through d_cosim |
-| `model/` | real-number SystemVerilog model of the channel and its testbench |
+| `model/` | real-number SystemVerilog model of the channel, its testbench, and `model/run.py`, which builds and runs it for the model bench and the sweeps |
 | `measure/` | Python package that reads waveforms and measures held peaks, flag edges and delays |
 | `flow/` | configuration and script of the stock OpenROAD flow for cal_fsm |
 | `benches/` | ngspice decks, the d_cosim wrapper, the stimulus generator, the model bench and the logic testbenches |
 | `tests/` | pytest cases, generated stimuli in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the channel's configuration, one configuration a drawn block, the locked limits and the pending list |
-| `sweeps/` | the configurations and scripts of the sweeps outside CI |
+| `sweeps/` | the configurations and scripts of the sweeps outside CI, and the offset contributors |
 | `doc/` | datasheet, design review, crossings, notes on design failures, layout and sweep plots |
 
 | Bench | Deck | Figures |
@@ -178,7 +179,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | sample_hold | `benches/sample_hold_settle.sp` | settle_error_mv, ron_kohm, inject_*_mv |
 | core | `benches/core_sample.sp` | offset_na, ramp_error_pct, gain_difference_pct |
 | noise | `benches/noise_estimate.sp` | noise_sample_mv, noise_decision_mv (estimates) |
-| trip | `benches/trip_code.sp` | trip_code, offset_na, rotation_lsb |
+| trip | `benches/trip_code.sp` | lsb_na, trip_code, offset_na, rotation_lsb, in the DAC's own LSB |
 | delay | `benches/delay_sample.sp` | held currents of both paths, cell_difference_pct |
 | mirror | `benches/mirror_gain.sp` | gain_error_pct, offset_5ua_na |
 | phase | `benches/phase_sweep.sp` | captured, worst_error_mv, min_margin_mv, worst_delay_ns (outside CI) |
