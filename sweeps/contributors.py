@@ -24,7 +24,7 @@ KIT_GLOBALS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/
 DEVICE = re.compile(r"sky130_fd_pr__([np]fet_01v8(?:_lvt)?)$", re.IGNORECASE)
 
 # A position whose change moves the binding rotation by more than this share of
-# the total is run again at minus one sigma, and the two halves are averaged.
+# the total is run again at the negative shift, and the two halves are averaged.
 CENTRAL_SHARE = 0.05
 
 
@@ -184,7 +184,7 @@ def dac_lsb(env):
     return figures["lsb_na"][-1]
 
 
-def bench(jobs):
+def bench(jobs, sigmas, names, central):
     env = {"dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
            "netlist": Path(os.environ["SIGNOFF_NETLIST"])}
     text = env["netlist"].read_text()
@@ -198,13 +198,21 @@ def bench(jobs):
         entries.append({"name": f"p{index:03d}", "cell": cell, "part": part_of(cell, gate, channel),
                         "device": f"{model} w={w:g} l={l:g}", "units": len(lines), "gate": gate,
                         "channel": " ".join(sorted(channel)), "sigma_mv": sigma * 1e3, "lines": lines})
+    if names:
+        unknown = set(names) - {entry["name"] for entry in entries}
+        if unknown:
+            raise BenchError(f"no positions named {', '.join(sorted(unknown))}")
+        entries = [entry for entry in entries if entry["name"] in names]
 
-    # NOMINAL AND ONE SIGMA UP
+    # NOMINAL AND SHIFTED UP
+    # The trip deck's successive approximation moves in binary steps, so a change
+    # well below 40 nA is read coarsely. A shift of several sigma, with the change
+    # divided by that number, reads a small contributor more finely.
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         lsb = pool.submit(dac_lsb, env)
         nominal = pool.submit(trip_run, env, "nominal", text)
         up = {entry["name"]: pool.submit(trip_run, env, f"{entry['name']}_up",
-                                         perturbed_netlist(text, entry["lines"], entry["sigma_mv"] * 1e-3))
+                                         perturbed_netlist(text, entry["lines"], sigmas * entry["sigma_mv"] * 1e-3))
               for entry in entries}
         lsb_na, (test_a, test_b) = lsb.result(), nominal.result()
         up = {name: future.result() for name, future in up.items()}
@@ -214,25 +222,26 @@ def bench(jobs):
     binding = 0 if test_a <= test_b else 1
     for entry in entries:
         shifted = up[entry["name"]]
-        entry["up_a_na"] = test_a - shifted[0]
-        entry["up_b_na"] = test_b - shifted[1]
+        entry["up_a_na"] = (test_a - shifted[0]) / sigmas
+        entry["up_b_na"] = (test_b - shifted[1]) / sigmas
         entry["up_na"] = (entry["up_a_na"], entry["up_b_na"])[binding]
     total_up = math.sqrt(sum(entry["up_na"] ** 2 for entry in entries))
 
-    # LARGE ONES ONE SIGMA DOWN
-    large = [entry for entry in entries if abs(entry["up_na"]) > CENTRAL_SHARE * total_up]
+    # LARGE ONES SHIFTED DOWN
+    large = [entry for entry in entries if central and abs(entry["up_na"]) > CENTRAL_SHARE * total_up]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         down = {entry["name"]: pool.submit(trip_run, env, f"{entry['name']}_down",
-                                           perturbed_netlist(text, entry["lines"], -entry["sigma_mv"] * 1e-3))
+                                           perturbed_netlist(text, entry["lines"], -sigmas * entry["sigma_mv"] * 1e-3))
                 for entry in large}
         down = {name: future.result() for name, future in down.items()}
     for entry in entries:
         if entry["name"] in down:
             shifted = down[entry["name"]]
-            entry["down_na"] = ((test_a - shifted[0]), (test_b - shifted[1]))[binding]
+            down_a, down_b = (test_a - shifted[0]) / sigmas, (test_b - shifted[1]) / sigmas
+            entry["down_na"] = (down_a, down_b)[binding]
             entry["sigma_na"] = (entry["up_na"] - entry["down_na"]) / 2
-            entry["sigma_a_na"] = (entry["up_a_na"] - (test_a - shifted[0])) / 2
-            entry["sigma_b_na"] = (entry["up_b_na"] - (test_b - shifted[1])) / 2
+            entry["sigma_a_na"] = (entry["up_a_na"] - down_a) / 2
+            entry["sigma_b_na"] = (entry["up_b_na"] - down_b) / 2
         else:
             entry["down_na"] = float("nan")
             entry["sigma_na"], entry["sigma_a_na"], entry["sigma_b_na"] = entry["up_na"], entry["up_a_na"], entry["up_b_na"]
@@ -252,6 +261,7 @@ def bench(jobs):
     print(f"trip_test_b_na = {test_b:.4g}")
     print(f"binding_rotation = {binding}")
     print(f"positions = {len(entries)}")
+    print(f"shift_sigmas = {sigmas:g}")
     print(f"central_positions = {len(large)}")
     print(f"sigma_na = {math.sqrt(variance):.4g}")
     print(f"sigma_a_na = {math.sqrt(sum(entry['sigma_a_na'] ** 2 for entry in entries)):.4g}")
@@ -260,7 +270,7 @@ def bench(jobs):
 
 
 # TABLE
-def write_config(folder, jobs):
+def write_config(folder, options):
     config = folder / "contributors.toml"
     cells = ", ".join(f'"{cell}"' for cell in CELLS)
     config.write_text(f"""# generated by sweeps/contributors.py
@@ -268,7 +278,7 @@ include = "signoff/ninlatch.toml"
 
 [[bench]]
 name = "sensitivity"
-command = "python3 sweeps/contributors.py --bench --jobs {jobs}"
+command = "python3 sweeps/contributors.py --bench {options}"
 cell = [{cells}]
 minutes = 150
 """)
@@ -324,16 +334,22 @@ def main():
     parser.add_argument("--bench", action="store_true", help="run as signoff's command bench")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--sigmas", type=float, default=1.0, help="shift of each position in its own sigma")
+    parser.add_argument("--positions", default="", help="comma-separated position names (p000 ...), default all")
+    parser.add_argument("--one-sided", action="store_true", help="no runs at the negative shift")
     parser.add_argument("--out", type=Path, default=OUT, help="folder for the configuration, runs and table")
     args = parser.parse_args()
     try:
         if args.bench:
-            bench(args.jobs)
+            bench(args.jobs, args.sigmas, [name for name in args.positions.split(",") if name], not args.one_sided)
             return 0
 
         folder = (ROOT / args.out).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        config = write_config(folder, args.jobs)
+        options = f"--jobs {args.jobs} --sigmas {args.sigmas:g}"
+        options += f" --positions {args.positions}" if args.positions else ""
+        options += " --one-sided" if args.one_sided else ""
+        config = write_config(folder, options)
         out = folder / f"run_{args.corner}"
         log = folder / f"run_{args.corner}.log"
         command = ["signoff", "sim", str(config.relative_to(ROOT)), "sensitivity", "--corner", args.corner,

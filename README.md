@@ -17,21 +17,21 @@ The peak is found in the current domain. A transconductor turns the input into a
 
 ## Results
 
-The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Write the datasheet, and give the model, logic and flow figures in the README", whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
+The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Name the trip bench's LSB, the model runner and the contributors target in the README", whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | Pulses captured | 3 | 3 | 3 | 3 | pulse, extracted |
-| Peak error, 0.15 V | at most 5.0 mV | 1.19 mV | 5.12 mV (open) | 0.69 mV | pulse, extracted |
-| Peak error, 0.25 V | at most 7.0 mV | 0.86 mV | 4.80 mV | 0.09 mV | pulse, extracted |
-| Peak error, 0.4 V | at most 10.0 mV | 7.45 mV | 8.54 mV | 4.88 mV | pulse, extracted |
-| Peak error, 0.4 V (stretch) | at most 1% | 1.86% | 2.13% | 1.22% | pulse, extracted |
+| Peak error, 0.15 V | at most 5.0 mV | 1.62 mV | 4.31 mV | 1.50 mV | pulse, extracted |
+| Peak error, 0.25 V | at most 7.0 mV | 1.41 mV | 3.85 mV | 1.10 mV | pulse, extracted |
+| Peak error, 0.4 V | at most 10.0 mV | 7.87 mV | 8.19 mV | 6.21 mV | pulse, extracted |
+| Peak error, 0.4 V (stretch) | at most 1% | 1.97% | 2.05% | 1.55% | pulse, extracted |
 | Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | 33.5, 44.3, 35.5 ns | 33.8, 44.6, 35.8 ns | 33.4, 44.1, 35.4 ns | pulse, extracted |
 | Calibration settled | at most 3 us | 2.63 us | 2.63 us | 2.63 us | pulse, extracted |
 | Trim code, nominal matching | 15 to 21 | 15 | 22 (open) | 11 (open) | pulse, extracted |
 | Average power | at most 0.8 mW at tt | 0.546 mW | 0.405 mW | 0.726 mW | pulse, extracted |
 | False flags over 207 baseline clocks, 8 mismatch samples | 0 | 0 in every sample | not run | not run | ripple, extracted |
-| Trim code, 8 mismatch samples | 3 to 29 | 5 to 23 (19, 18, 20, 13, 23, 14, 23, 5) | not run | not run | ripple, extracted |
+| Trim code, 8 mismatch samples | 3 to 29 | 5 to 23 (19, 17, 20, 13, 23, 14, 23, 5) | not run | not run | ripple, extracted |
 | Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold, extracted |
 | Buffer phase margin, stage on, off | at least 60 deg | 79.2, 95.6 deg | 89.4, 105 deg | 68.9, 87.6 deg | buffer, schematic |
 | Buffer settling to 0.1 mV, 0.4 V step | at most 180 ns | 119 ns | 137 ns | 93 ns | buffer_settle, schematic |
@@ -43,15 +43,17 @@ The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in 
 | Path gain difference (ramp error beside it) | within 0.5% | -0.84% (-14.4%) | -1.29% (-16.6%) | -1.21% (-23.4%) | core, extracted |
 | Mirror gain error, 5 to 45 uA | within 1% | -0.12% | -0.57% | -0.09% | mirror, extracted |
 | Input noise per decision (estimate) | at most 0.5 mV, stretch 0.35 mV | 0.33 mV | 0.26 mV | 0.43 mV | noise, extracted |
-| Model against transistors, peak error as a share of the peak | at most 0.5% | 0.335% (worst at 0.4 V: 8.79 mV model, 7.45 mV extracted) | | | model |
-| Model's own peak error, 0.15, 0.25, 0.4 V | 0.4 V at most 10 mV | 1.68, 1.15, 8.79 mV | 0.51, 2.52, 9.15 mV | 1.21, 0.21, 6.43 mV | model |
+| Model against transistors, peak error as a share of the peak | at most 0.5% | 0.471% (worst at 0.4 V: 9.43 mV model, 7.87 mV extracted) | | | model |
+| Model's own peak error, 0.15, 0.25, 0.4 V | 0.4 V at most 10 mV | 2.33, 1.91, 9.43 mV | 0.42, 2.24, 8.96 mV | 2.59, 1.92, 8.47 mV | model |
 | Fast capture, 125 ns pulses at 80 MHz (stretch) | 0 missed | 15 of 16 missed (open, stretch) | | | model |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup slack at slow, hold slack at fast, violations | at least 0, 0 | 10.85 ns, 0.28 ns, 0 | | | flow, routed cal_fsm |
 
-The trim code now follows the offset, since cal_fsm waits 16 clocks after reset release for both cells to have tracked the baseline (see the note on the calibration start-up). The offset of the core then spreads the nominal code over 11 codes between ff_hot and ss_cold, which no pedestal fits into 15 to 21. One attempt is recorded in the note on the trim code over the corners, and the row stands open in `signoff/pending`. The 0.15 V error at ss_cold is 5.12 mV, against 4.12 mV with every block a schematic, and stands open there too.
+The trim code follows the offset, since cal_fsm waits 16 clocks after reset release for both cells to have tracked the baseline (see the note on the calibration start-up). The offset of the core spreads the nominal code over 11 codes between ff_hot and ss_cold, which no pedestal fits into 15 to 21. Three attempts are recorded in the note on the trim code over the corners (a lower PIN, a later comparator release, J matched to the flip output), none narrowed the spread, and the row stands open in `signoff/pending` with its figures.
 
-The model is held to the transistors at tt, where its agreement is required. At ss_cold it keeps the 0.15 V pulse's sample one period later than the extracted channel (flag 58.5 ns after the peak against 33.8 ns), so its 0.15 V error there (0.51 mV) does not stand for the transistors' 5.12 mV.
+The 0.15 V error at ss_cold was 5.12 mV with the extracted core. The hold capacitor that connects to VI at the start of its sample phase settled for only two time constants there, and the input switch S_IN at twice its width brings the error to 4.31 mV (see the note on the hold capacitor settling at ss_cold). The errors at tt and ff_hot rose by 0.4 to 1.3 mV with it, inside their limits, and the model's agreement at tt went from 0.335% to 0.471% of the peak.
+
+The model is held to the transistors at tt, where its agreement is required. At ss_cold it keeps the 0.15 V pulse's sample one period later than the extracted channel (flag 58.5 ns after the peak against 33.8 ns), so its 0.15 V error there (0.42 mV) does not stand for the transistors' 4.31 mV. With the wider input switch the model's trim code at ss_cold reads 19 against the channel's 22, and the model bench's trip deck moved from 19.6 to 17.0 codes there. That difference is not explained yet and stands in `signoff/pending`.
 
 The noise figures are estimates from `.noise` on a tracking cell, weighted by the variance of the difference of two samples one period apart and referred to the input. ngspice devices are silent in transient, so no transient run shows them, and the comparator's own noise is not in them.
 
@@ -81,22 +83,22 @@ The memory devices of cells A and B (four w=20 l=4 units each, with the input du
 
 ### Sweeps outside CI
 
-These are make targets. The transistor sweeps use `sweeps/sweeps.toml` and the model sweeps `sweeps/model.toml`, both of which include the channel's configuration. All ran on 2026-12-23 with the extracted core and the calibration start wait, under the commit named above or the one before it with the same circuit.
+These are make targets. The transistor sweeps use `sweeps/sweeps.toml` and the model sweeps `sweeps/model.toml`, both of which include the channel's configuration. All ran on 2026-12-23 with the extracted core and the calibration start wait. The phase sweep ran with the input switch at its present width, the others with the narrower switch of the commit before, which does not conduct during calibration and moves the pulse bench's errors by up to 1.3 mV (see the note on the hold capacitor settling at ss_cold).
 
-Phase sweep (`make phase`, transistors, extracted core): the 0.15 V and 0.4 V pulses at eight phases of the period, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Every pulse was captured with exactly one flag, 25 to 57 ns after its peak.
+Phase sweep (`make phase`, transistors, extracted core with the input switch at its present width, run on 2026-12-23 before the decks took the KLU solver): the 0.15 V and 0.4 V pulses at eight phases of the period, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Every pulse was captured with exactly one flag, 25 to 57 ns after its peak.
 
 | Corner, amplitude | Phase 0 to 7 | Worst | Met |
 |---|---|---|---|
-| tt, 0.15 V | 0.52, 0.51, 0.28, 0.09, 0.42, 0.98, 1.69, 2.47 | 2.47 | 8 of 8 |
-| tt, 0.4 V | 3.61, 3.73, 4.17, 5.02, 6.21, 7.79, 4.36, 3.82 | 7.79 | 8 of 8 |
-| ss_cold, 0.15 V | 2.03, 2.31, 2.74, 3.26, 3.95, 4.75, 5.70, 6.74 | 6.74 | 6 of 8 |
-| ss_cold, 0.4 V | 3.74, 4.02, 4.66, 5.69, 7.11, 8.93, 11.16, 3.79 | 11.16 | 7 of 8 |
-| ff_hot, 0.15 V | 2.96, 0.92, 0.69, 0.52, 0.01, 0.52, 1.21, 1.94 | 2.96 | 8 of 8 |
-| ff_hot, 0.4 V | 1.65, 1.64, 1.97, 2.70, 3.75, 5.21, 2.66, 1.99 | 5.21 | 8 of 8 |
+| tt, 0.15 V | 0.10, 0.09, 0.13, 0.34, 0.83, 1.40, 2.11, 2.90 | 2.90 | 8 of 8 |
+| tt, 0.4 V | 4.04, 4.15, 4.59, 5.44, 6.63, 8.21, 4.80, 4.25 | 8.21 | 8 of 8 |
+| ss_cold, 0.15 V | 1.50, 1.73, 2.09, 2.57, 3.20, 3.95, 4.85, 5.86 | 5.86 | 7 of 8 |
+| ss_cold, 0.4 V | 3.65, 3.88, 4.48, 5.45, 6.81, 8.57, 10.73, 3.74 | 10.73 | 7 of 8 |
+| ff_hot, 0.15 V | 3.77, 0.13, 0.08, 0.28, 0.77, 1.31, 2.00, 2.75 | 3.77 | 8 of 8 |
+| ff_hot, 0.4 V | 2.91, 2.91, 3.26, 4.00, 5.07, 6.54, 3.90, 3.24 | 6.54 | 8 of 8 |
 
-Three of the 48 errors miss their limit, all at ss_cold. The error grows with the phase until the kept sample moves to the next period, and the misses lie at the far end of that range, which the threshold's growth with amplitude (the open path gain difference) stretches. With the trim now following the offset, the ff_hot misses of the earlier run are gone.
+Two of the 48 errors miss their limit, both at ss_cold, against three with the narrower input switch (6.74 mV at 0.15 V and 11.16 mV at 0.4 V before, see the note on the hold capacitor settling at ss_cold). The error grows with the phase until the kept sample moves to the next period, and the misses lie at the far end of that range, which the threshold's growth with amplitude (the open path gain difference) stretches. The wider switch raised the errors at tt and ff_hot by up to 1.3 mV, inside their limits.
 
-Pulse bench over mismatch (`make mismatch`, transistors, extracted core, eight fixed seeds at tt, peak errors in mV against 5.0, 7.0 and 10.0 mV):
+Pulse bench over mismatch (`make mismatch`, transistors, extracted core with the narrower input switch of the commit before, eight fixed seeds at tt, peak errors in mV against 5.0, 7.0 and 10.0 mV):
 
 | Seed | 0.15 V | 0.25 V | 0.4 V | Trim code | Flag delays (ns) |
 |---|---|---|---|---|---|
@@ -112,7 +114,7 @@ Pulse bench over mismatch (`make mismatch`, transistors, extracted core, eight f
 
 Every seed captured its three pulses. Seven of eight hold every limit. Seed 4 misses the 0.4 V limit by 0.49 mV. Seeds 2, 5 and 7 keep the 0.4 V sample one period later (flag at 60.5 ns) and show the smallest errors, so the spread of the 0.4 V error follows the threshold. The gain sigma of the newest-sample path over these seeds was not extracted.
 
-Model sweeps (`make linearity`, `make calspread`, `make falseflags`), with the model's parameters from the model bench's block runs (`sweeps/model.toml`, bench `model_params`):
+Model sweeps (`make linearity`, `make calspread`, `make falseflags`, run with the narrower input switch), with the model's parameters from the model bench's block runs (`sweeps/model.toml`, bench `model_params`):
 
 | Sweep | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -120,13 +122,13 @@ Model sweeps (`make linearity`, `make calspread`, `make falseflags`), with the m
 | Trim code over 8 mismatch seeds, parameters from block runs with each seed | 18, 19, 21, 13, 25, 15, 24, 3, none saturated | not run | not run |
 | FLAG edges over 100,026 baseline clocks with ripple and decision noise (seed 1) | 0 | 0 | 0 |
 
-The one linearity miss is a 0.348 V pulse at ss_cold whose peak falls 17 ns after a clock edge, held 9.13 mV low against 8.97 mV (see the note on the linearity at ss_cold). The model's trim codes over mismatch lie within 2 codes of the ripple bench's transistor codes for the same seeds (19, 18, 20, 13, 23, 14, 23, 5). `make sweep-plots` writes `doc/plots/linearity.png`, `doc/plots/phase.png` and `doc/plots/calspread.png` from these runs.
+The one linearity miss is a 0.348 V pulse at ss_cold whose peak falls 17 ns after a clock edge, held 9.13 mV low against 8.97 mV (see the note on the linearity at ss_cold). The model's trim codes over mismatch lie within 2 codes of the ripple bench's transistor codes for the same seeds (19, 17, 20, 13, 23, 14, 23, 5 in the CI run above). `make sweep-plots` writes `doc/plots/linearity.png`, `doc/plots/phase.png` and `doc/plots/calspread.png` from these runs.
 
 ### Run time
 
-`.ci/run` on a clean clone of the commit named above took 2017 s (34 minutes) of wall time on 8 cores on 2026-12-23, over the 30 minutes that CI aims at. It ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. The channel's sign-off spent 1774 s on its rows and 199 s on its faults. Its long runs (three pulse runs, eight ripple samples, the model bench's transistor run at tt and three hold runs) take two waves on 8 cores. In that run a pulse run took 814 s of wall time at tt, a ripple sample 877 s and the model bench 860 s at tt. An earlier clean-clone run of the commit before it took 2892 s while the mismatch and model sweeps shared the machine.
+`.ci/run` on a clean clone of the commit named above took 1585 s (26 minutes) of wall time on 8 cores on 2026-12-23, on an otherwise idle machine, within the 30 minutes that CI aims at. It ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. The channel's sign-off spent 1351 s on its rows and 198 s on its faults. Its long runs (three pulse runs, eight ripple samples, the model bench's transistor run at tt and three hold runs) take two waves on 8 cores. In that run a pulse run took 510 to 556 s of wall time, a ripple sample about 600 s and the model bench 698 s at tt. The run before, on the Sparse solver, took 2017 s.
 
-The pulse bench at tt (`signoff sim`, extracted core, partly beside the start of that CI run) took about 740 s of CPU for 6.5 us, read from `ps` every 10 s, which is 114 s per simulated us against a budget of 100 s. Both budgets stand open in `signoff/pending`.
+The channel decks run ngspice's KLU solver, which gives the same printed figures as the default Sparse solver at every corner. The pulse bench at tt took 533 s of CPU for 6.5 us under `/usr/bin/time`, 82 s per simulated us against the budget of 100 s (76 s at ss_cold and 80 s at ff_hot, `signoff sim`, extracted core, before the input switch was widened). `doc/run-time.md` shows where the CPU goes and the options that were tried.
 
 ## Set-up
 

@@ -36,23 +36,23 @@ The start wait lets both cells track the baseline before the first trial, becaus
 
 ## Performance
 
-Every figure below names its source. "Extracted" means the channel with delay_line, path_mirrors, comparator and sample_hold simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. All figures are at nominal matching unless stated. Unless noted, the run is `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Write the datasheet, and give the model, logic and flow figures in the README".
+Every figure below names its source. "Extracted" means the channel with delay_line, path_mirrors, comparator and sample_hold simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. All figures are at nominal matching unless stated. Unless noted, the run is `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Name the trip bench's LSB, the model runner and the contributors target in the README".
 
 | Specification row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Held peak error, 0.15 V pulse | 2% + 2 mV = 5.0 mV | 1.19 mV | 5.12 mV, not met | 0.69 mV | pulse bench, extracted |
-| Held peak error, 0.25 V pulse | 7.0 mV | 0.86 mV | 4.80 mV | 0.09 mV | pulse bench, extracted |
-| Held peak error, 0.4 V pulse | 10.0 mV | 7.45 mV | 8.54 mV | 4.88 mV | pulse bench, extracted |
+| Held peak error, 0.15 V pulse | 2% + 2 mV = 5.0 mV | 1.62 mV | 4.31 mV | 1.50 mV | pulse bench, extracted |
+| Held peak error, 0.25 V pulse | 7.0 mV | 1.41 mV | 3.85 mV | 1.10 mV | pulse bench, extracted |
+| Held peak error, 0.4 V pulse | 10.0 mV | 7.87 mV | 8.19 mV | 6.21 mV | pulse bench, extracted |
 | Flag after the true peak (0.15, 0.25, 0.4 V) | at most 100 ns | 33.5, 44.3, 35.5 ns | 33.8, 44.6, 35.8 ns | 33.4, 44.1, 35.4 ns | pulse bench, extracted |
 | False flags over 200 baseline clocks with 5 mV 1 MHz ripple, after trim, 8 mismatch samples | 0 | 0 | not run | not run | ripple bench, extracted |
 | Calibration settled after reset release | at most 3 us | 2.63 us | 2.63 us | 2.63 us | pulse bench, extracted |
 | Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold bench, extracted sample_hold |
 | Average power at 1 Mcount/s | at most 0.8 mW at tt | 0.546 mW | 0.405 mW | 0.726 mW | pulse bench, extracted |
-| Peak error above 0.3 V (stretch) | at most 1% | 1.86%, not met | 2.13% | 1.22% | pulse bench, extracted |
-| 125 ns pulses at 80 MHz (stretch) | none missed | 15 of 16 missed | 16 of 16 | 0 of 16 | model bench, model |
-| Model against transistors on peak error | at most 0.5% of the peak | 0.335% | | | model bench, model and extracted |
+| Peak error above 0.3 V (stretch) | at most 1% | 1.97%, not met | 2.05% | 1.55% | pulse bench, extracted |
+| 125 ns pulses at 80 MHz (stretch) | none missed | 15 of 16 missed | 16 of 16 | 3 of 16 | model bench, model |
+| Model against transistors on peak error | at most 0.5% of the peak | 0.471% | | | model bench, model and extracted |
 
-The held error is negative: the channel holds the sample taken at the last clock edge before the peak, plus the injection of the hold switch and the buffer offset. The worst case lies at the clock phase where the peak falls just before an edge, and the benches put the 0.15 V and 0.4 V peaks there. Over all eight phases of the period (`make phase`, extracted core, 2026-12-23) 45 of 48 captures hold their limit, and the three misses are at ss_cold (6.74 mV at 0.15 V, 11.16 mV at 0.4 V). Over 64 amplitudes at random phases the model holds 64 of 64 at tt and ff_hot and 63 of 64 at ss_cold (`make linearity`).
+The held error is negative: the channel holds the sample taken at the last clock edge before the peak, plus the injection of the hold switch and the buffer offset. The worst case lies at the clock phase where the peak falls just before an edge, and the benches put the 0.15 V and 0.4 V peaks there. Over all eight phases of the period (`make phase`, extracted core with the present input switch, 2026-12-23) 46 of 48 captures hold their limit, and the two misses are at ss_cold (5.86 mV at 0.15 V, 10.73 mV at 0.4 V). Over 64 amplitudes at random phases the model holds 64 of 64 at tt and ff_hot and 63 of 64 at ss_cold (`make linearity`, model parameters from the narrower input switch).
 
 ![Held peak against amplitude](plots/linearity.png)
 
@@ -81,11 +81,11 @@ The offset at the baseline is trimmed at power-up, so mismatch shows as a spread
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Trim code, transistors (ripple bench, CI) | 19 | 18 | 20 | 13 | 23 | 14 | 23 | 5 |
+| Trim code, transistors (ripple bench, CI) | 19 | 17 | 20 | 13 | 23 | 14 | 23 | 5 |
 | Trim code, model (`make calspread`) | 18 | 19 | 21 | 13 | 25 | 15 | 24 | 3 |
-| 0.4 V peak error, transistors (`make mismatch`) | 8.12 mV | 4.22 mV | 8.40 mV | 10.49 mV | 4.29 mV | 7.12 mV | 5.10 mV | 8.42 mV |
+| 0.4 V peak error, transistors (`make mismatch`, narrower input switch) | 8.12 mV | 4.22 mV | 8.40 mV | 10.49 mV | 4.29 mV | 7.12 mV | 5.10 mV | 8.42 mV |
 
-No seed saturates the trim, and none raised a false flag. Seven of eight seeds hold every peak-error limit. Seed 4 holds the 0.4 V pulse 0.49 mV outside its 10 mV, and its 0.15 V and 0.25 V errors are 4.28 and 3.79 mV. The nominal trim code moves with the corner (11 at ff_hot, 15 at tt, 22 at ss_cold), so at ff_hot a seed like seed 8 would come close to the lowest code that still counts as trimmed. The model's codes follow the transistors' within two codes.
+No seed saturates the trim, and none raised a false flag. Seven of eight seeds hold every peak-error limit. Seed 4 holds the 0.4 V pulse 0.49 mV outside its 10 mV, and its 0.15 V and 0.25 V errors are 4.28 and 3.79 mV. The nominal trim code moves with the corner (11 at ff_hot, 15 at tt, 22 at ss_cold), so at ff_hot a seed like seed 8 would come close to the lowest code that still counts as trimmed. The model's codes follow the transistors' within two codes. A sensitivity run puts about 97% of the offset variance in the newest-sample PMOS mirror (`make contributors` at tt, see the note on the offset contributors).
 
 ![Calibration spread](plots/calspread.png)
 
@@ -95,12 +95,12 @@ The model in `model/` forms I_C(n) from two sampled cell currents with the path 
 
 | Pulse | Model, tt | Extracted channel, tt | Model, ss_cold | Model, ff_hot |
 |---|---|---|---|---|
-| 0.15 V | -1.68 mV | -1.19 mV | -0.51 mV | -1.21 mV |
-| 0.25 V | -1.15 mV | -0.86 mV | -2.52 mV | -0.21 mV |
-| 0.4 V | -8.79 mV | -7.45 mV | -9.15 mV | -6.43 mV |
-| Trim code | 14 | 15 | 22 | 10 |
+| 0.15 V | -2.33 mV | -1.62 mV | -0.42 mV | -2.59 mV |
+| 0.25 V | -1.91 mV | -1.41 mV | -2.24 mV | -1.92 mV |
+| 0.4 V | -9.43 mV | -7.87 mV | -8.96 mV | -8.47 mV |
+| Trim code | 14 | 15 | 19 | 10 |
 
-At ss_cold the model keeps the 0.15 V sample one period later than the transistors, so its error there does not stand for the channel's 5.12 mV. At 80 MHz every 125 ns pulse was flagged in time at tt, but 15 of 16 were held outside 2% + 2 mV, because phase_gen's fixed delays leave too little of the shorter period for the hold capacitors to track. The fast capture is a stretch row and gates nothing.
+At ss_cold the model keeps the 0.15 V sample one period later than the transistors, so its error there does not stand for the channel's 4.31 mV. Its trim code there is 19 against the channel's 22, a difference that stands open. At 80 MHz every 125 ns pulse was flagged in time at tt, but 15 of 16 were held outside 2% + 2 mV, because phase_gen's fixed delays leave too little of the shorter period for the hold capacitors to track. The fast capture is a stretch row and gates nothing.
 
 ## Calibration logic
 
@@ -133,10 +133,9 @@ Each passes DRC with zero errors and LVS in its own configuration. The memory de
 
 These are not met yet, and each stands in `signoff/pending` with its figure. No limit has been eased for any of them.
 
-- The 0.15 V peak error at ss_cold is 5.12 mV against 5.0 mV (extracted). It was 4.12 mV with every block a schematic. The pulse's peak falls where the kept sample is farthest from it, and the margin there is smaller than the decision noise would take in silicon. Over all clock phases three captures at ss_cold miss (see Performance).
-- The nominal trim code spreads from 11 (ff_hot) to 22 (ss_cold) against the project's own window of 15 to 21, which keeps range for mismatch at every corner. The channel still calibrates and captures at every corner, and no mismatch seed at tt saturates.
+- Over all clock phases two captures at ss_cold miss, 5.86 mV at 0.15 V and 10.73 mV at 0.4 V (see Performance). The pulse bench's phases hold every limit.
+- The nominal trim code spreads from 11 (ff_hot) to 22 (ss_cold) against the project's own window of 15 to 21, which keeps range for mismatch at every corner. Three recorded attempts did not narrow the spread. The channel still calibrates and captures at every corner, and no mismatch seed at tt saturates.
 - The path gain difference of the newest-sample path is -0.84 to -1.29% against 0.5%. It makes the threshold grow with the pulse amplitude, which is why the 0.4 V errors are larger than the 0.15 V ones.
 - The hold switch's injection at 0.9 V and 1.1 V reaches 1.70 and 1.85 mV at ff_hot against 0.5 mV. The peak-error rows above include it.
 - The decision noise estimate is 0.43 mV rms at ff_hot against the 0.35 mV aim, and the 0.5 mV project row is met at every corner.
-- A channel run costs more CPU than the 100 s per simulated us that the plan allows.
-- The peak error above 0.3 V is 1.86% at tt against the 1% stretch row, and the fast capture misses 15 of 16 pulses at tt. Both are stretch rows and gate nothing.
+- The peak error above 0.3 V is 1.97% at tt against the 1% stretch row, and the fast capture misses 15 of 16 pulses at tt. Both are stretch rows and gate nothing.
