@@ -17,7 +17,7 @@ The peak is found in the current domain. A transconductor turns the input into a
 
 ## Results
 
-The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Name the trip bench's LSB, the model runner and the contributors target in the README", whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
+The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Name the trip bench's LSB, the model runner and the contributors target in the README" (a second clean-clone run on the commit after it printed the same figures), whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
@@ -126,9 +126,18 @@ The one linearity miss is a 0.348 V pulse at ss_cold whose peak falls 17 ns afte
 
 ### Run time
 
-`.ci/run` on a clean clone of the commit named above took 1585 s (26 minutes) of wall time on 8 cores on 2026-12-23, on an otherwise idle machine, within the 30 minutes that CI aims at. It ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. The channel's sign-off spent 1351 s on its rows and 198 s on its faults. Its long runs (three pulse runs, eight ripple samples, the model bench's transistor run at tt and three hold runs) take two waves on 8 cores. In that run a pulse run took 510 to 556 s of wall time, a ripple sample about 600 s and the model bench 698 s at tt. The run before, on the Sparse solver, took 2017 s.
+`.ci/run` on clean clones took 1585 s (26 minutes) of wall time on 8 cores on the commit named above and 1692 s (28 minutes) on the commit "Give the figures of the clean-clone CI with the wider input switch, the phase sweep with it, the offset contributors' spread over seeds, and the CI and CPU times", both on 2026-12-23 on an otherwise idle machine, within the 30 minutes that CI aims at. The second run printed the same figures to the last digit. Both ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. In the second run the channel's sign-off spent 1452 s on its rows and 202 s on its faults, and the whole CI took 9447 s of CPU (user and system time of `.ci/run` under `/usr/bin/time`). Its long runs (three pulse runs, eight ripple samples, the model bench's transistor run at tt and three hold runs) take two waves on 8 cores. The run before the KLU solver took 2017 s.
 
-The channel decks run ngspice's KLU solver, which gives the same printed figures as the default Sparse solver at every corner. The pulse bench at tt took 533 s of CPU for 6.5 us under `/usr/bin/time`, 82 s per simulated us against the budget of 100 s (76 s at ss_cold and 80 s at ff_hot, `signoff sim`, extracted core, before the input switch was widened). `doc/run-time.md` shows where the CPU goes and the options that were tried.
+The channel decks run ngspice's KLU solver, which gives the same printed figures as the default Sparse solver at every corner (`doc/run-time.md` shows where the CPU goes and the options that were tried). The CPU of each ngspice run in the second CI run, read from `ps` every 5 s:
+
+| Bench | CPU | Simulated | CPU per simulated us |
+|---|---|---|---|
+| pulse, tt | 572 s | 6.5 us | 88 s |
+| pulse, ss_cold | 602 s | 6.5 us | 93 s |
+| pulse, ff_hot | 567 s | 6.5 us | 87 s |
+| ripple, tt, 8 samples | 610 to 703 s | 8 us | 76 to 88 s |
+
+Each is within the budget of 100 s per simulated us at tt. With the machine to itself, the pulse bench at tt took 533 s under `/usr/bin/time` (82 s per us) before the input switch was widened.
 
 ## Set-up
 

@@ -36,7 +36,7 @@ The start wait lets both cells track the baseline before the first trial, becaus
 
 ## Performance
 
-Every figure below names its source. "Extracted" means the channel with delay_line, path_mirrors, comparator and sample_hold simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. All figures are at nominal matching unless stated. Unless noted, the run is `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Name the trip bench's LSB, the model runner and the contributors target in the README".
+Every figure below names its source. "Extracted" means the channel with delay_line, path_mirrors, comparator and sample_hold simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. All figures are at nominal matching unless stated. Unless noted, the run is `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Name the trip bench's LSB, the model runner and the contributors target in the README" (a second clean-clone run on the commit after it printed the same figures).
 
 | Specification row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -128,6 +128,10 @@ Each passes DRC with zero errors and LVS in its own configuration. The memory de
 ![delay_line](layout/delay_line.png) ![path_mirrors](layout/path_mirrors.png)
 
 ![comparator](layout/comparator.png) ![sample_hold](layout/sample_hold.png)
+
+## Verification run time
+
+The clean-clone CI (`.ci/run`, 8 cores, 2026-12-23) took 1692 s of wall time and 9447 s of CPU on the commit after the one named under Performance, and 1585 s of wall time on that commit. The channel benches cost 87 to 93 s of CPU per simulated us for the pulse bench and 76 to 88 s for the ripple samples, against a budget of 100 s at tt. The README gives the breakdown.
 
 ## Open items
 
