@@ -112,7 +112,7 @@ Pulse bench over mismatch (`make mismatch`, transistors, extracted core with the
 | 7 | 0.55 | 0.14 | 5.10 | 23 | 33.5, 44.3, 60.5 |
 | 8 | 2.28 | 1.85 | 8.42 | 5 | 33.5, 44.3, 35.5 |
 
-Every seed captured its three pulses. Seven of eight hold every limit. Seed 4 misses the 0.4 V limit by 0.49 mV. Seeds 2, 5 and 7 keep the 0.4 V sample one period later (flag at 60.5 ns) and show the smallest errors, so the spread of the 0.4 V error follows the threshold. The gain sigma of the newest-sample path over these seeds was not extracted.
+Every seed captured its three pulses. Seven of eight hold every limit. Seed 4 misses the 0.4 V limit by 0.49 mV. Seeds 2, 5 and 7 keep the 0.4 V sample one period later (flag at 60.5 ns) and show the smallest errors, so the spread of the 0.4 V error follows the threshold. The path gain difference over the same eight seeds (core bench in the model bench's block runs, `make calspread` on 2026-12-23, extracted core) is -2.75, -0.40, 1.21, -0.07, 1.72, 1.09, -1.67 and -0.03%, a sigma of 1.51% about a mean of -0.11%. Its cost at 3 sigma was run in the model at tt with the CI's tt parameters and only the gain difference changed: at -4.64% the three errors stay at 2.33, 1.91 and 9.43 mV, and at +4.42% they grow to 5.65, 4.05 and 20.5 mV, so a high gain of the newest-sample path moves the 0.4 V capture far outside its limit. The eight transistor seeds do not show that ordering, since each also trims its own offset.
 
 Model sweeps (`make linearity`, `make calspread`, `make falseflags`, run with the narrower input switch), with the model's parameters from the model bench's block runs (`sweeps/model.toml`, bench `model_params`):
 

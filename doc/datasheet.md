@@ -85,7 +85,7 @@ The offset at the baseline is trimmed at power-up, so mismatch shows as a spread
 | Trim code, model (`make calspread`) | 18 | 19 | 21 | 13 | 25 | 15 | 24 | 3 |
 | 0.4 V peak error, transistors (`make mismatch`, narrower input switch) | 8.12 mV | 4.22 mV | 8.40 mV | 10.49 mV | 4.29 mV | 7.12 mV | 5.10 mV | 8.42 mV |
 
-No seed saturates the trim, and none raised a false flag. Seven of eight seeds hold every peak-error limit. Seed 4 holds the 0.4 V pulse 0.49 mV outside its 10 mV, and its 0.15 V and 0.25 V errors are 4.28 and 3.79 mV. The nominal trim code moves with the corner (11 at ff_hot, 15 at tt, 22 at ss_cold), so at ff_hot a seed like seed 8 would come close to the lowest code that still counts as trimmed. The model's codes follow the transistors' within two codes. A sensitivity run puts about 97% of the offset variance in the newest-sample PMOS mirror (`make contributors` at tt, see the note on the offset contributors).
+No seed saturates the trim, and none raised a false flag. Seven of eight seeds hold every peak-error limit. Seed 4 holds the 0.4 V pulse 0.49 mV outside its 10 mV, and its 0.15 V and 0.25 V errors are 4.28 and 3.79 mV. The nominal trim code moves with the corner (11 at ff_hot, 15 at tt, 22 at ss_cold), so at ff_hot a seed like seed 8 would come close to the lowest code that still counts as trimmed. The model's codes follow the transistors' within two codes. The path gain difference spreads with a sigma of 1.51% over the same seeds, and in the model at tt a gain difference of +4.42% (3 sigma) raises the 0.4 V error to 20.5 mV, while -4.64% leaves it at 9.43 mV. A sensitivity run puts about 97% of the offset variance in the newest-sample PMOS mirror (`make contributors` at tt, see the note on the offset contributors).
 
 ![Calibration spread](plots/calspread.png)
 
