@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from channel import OUT, ROOT, RESET_RELEASE_NS, calibration, compile_model, main, model_parameters, run_model, \
+from channel import CLOCK_NS, OUT, ROOT, RESET_RELEASE_NS, calibration, compile_model, main, model_parameters, run_model, \
     saturated, write_csv, write_parameters
 
 SAMPLES = 8
@@ -16,7 +16,7 @@ def sweep():
     rows = []
     for name, parameters in model_parameters("tt", folder / "params_tt", SAMPLES).items():
         wave = run_model(binary, write_parameters(folder / f"params_{name}.txt", parameters), stimulus,
-                         folder / f"wave_{name}.txt", END_NS)
+                         folder / f"wave_{name}.txt", END_NS, clock_ns=CLOCK_NS)
         done_ns, code = calibration(wave)
         rows.append({
             "run": "nominal" if name == "tt" else name.rsplit("_", 1)[1],

@@ -22,7 +22,7 @@ def sweep():
         if parameters.get("noise_na_rms", 0) <= 0:
             raise SweepError(f"the parameters at {corner} carry no decision noise (noise_na_rms)")
         wave = run_model(binary, write_parameters(folder / f"params_{corner}.txt", parameters),
-                         stimulus, folder / f"wave_{corner}.txt", end_ns, seed=SEED)
+                         stimulus, folder / f"wave_{corner}.txt", end_ns, clock_ns=CLOCK_NS, seed=SEED)
         done_ns, code = calibration(wave)
         clocks = int((wave["time"][-1] * 1e9 - done_ns) // CLOCK_NS)
         if clocks < BASELINE_CLOCKS:

@@ -26,7 +26,7 @@ def sweep():
     for corner in CORNERS:
         parameters = model_parameters(corner, folder / f"params_{corner}")[corner]
         wave = run_model(binary, write_parameters(folder / f"params_{corner}.txt", parameters),
-                         stimulus, folder / f"wave_{corner}.txt", end_ns)
+                         stimulus, folder / f"wave_{corner}.txt", end_ns, clock_ns=CLOCK_NS)
         done_ns, code = calibration(wave)
         if done_ns > FIRST_PEAK_NS - 4 * make_stimulus.TAU_NS:
             raise SweepError(f"calibration at {corner} ended at {done_ns:.0f} ns, after the first pulse began")
