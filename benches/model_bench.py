@@ -37,7 +37,7 @@ BLOCK_DECKS = {
     "leak": ("benches/model_leak.sp", ["leak_700_pa", "leak_1100_pa"]),
     "hold": ("benches/model_hold.sp", ["hold_lag_low_ns", "hold_lag_high_ns", "ramp_inject_750_mv",
                                        "ramp_inject_900_mv", "ramp_inject_1100_mv"]),
-    "core": ("benches/core_sample.sp", ["offset_na", "ramp_error_pct", "gain_difference_pct"]),
+    "core": ("benches/core_sample.sp", ["offset_na", "ramp_error_pct", "gain_45_pct"]),
     "comparator": ("benches/comparator_decision.sp", ["decision_ns", "trip_na"]),
     "sample_hold": ("benches/sample_hold_settle.sp", ["ron_kohm", "inject_700_mv", "inject_900_mv", "inject_1100_mv"]),
     "buffer_settle": ("benches/readout_buffer_settle.sp", ["offset_mv"]),
@@ -136,7 +136,7 @@ def parameters(runs, seed):
         value[f"cell_na_{level}"] = front[f"cell_na_{level}"][-1]
     for key in ("front_tau_ns", "front_tau_high_ns", "cell_tau_low_ns", "cell_tau_high_ns"):
         value[key] = front[key][-1]
-    value["gain_difference_pct"] = core["gain_difference_pct"][-1]
+    value["gain_difference_pct"] = core["gain_45_pct"][-1]
     value["ramp_error_pct"] = core["ramp_error_pct"][-1]
     value["core_offset_na"] = core["offset_na"][-1]
     value["lsb_na"] = dac["lsb_na"][-1]
