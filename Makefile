@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ninlatch.toml
 CORNER ?= tt
 
-STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice
+STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice tests/cases/edge_pulse.spice
 
-.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase mismatch crossings model-params contributors linearity calspread falseflags sweep-plots signoff clean
+.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase phase-fine voltage-path revision mismatch crossings model-params contributors linearity calspread falseflags sweep-plots signoff clean
 
 all: rtl model stimuli
 
@@ -31,7 +31,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/helper
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	mkdir -p build/layout
 	cd build/layout && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
@@ -60,10 +60,12 @@ test: rtl model lint pytest
 	for f in $(STIMULI); do cmp $$f build/stimuli/$$(basename $$f) || exit 1; done
 
 # RUNS
-pulse: rtl
+# signoff simulates the extracted layouts of the drawn blocks, so every target that
+# runs a bench with one of them needs the layouts built first.
+pulse: rtl stimuli layout
 	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER)
 
-noise:
+noise: layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER)
 
 logic:
@@ -78,17 +80,32 @@ SWEEPS := sweeps/sweeps.toml
 CROSSINGS := ss_cold_rcnom ff_hot_1v62 ss_cold_rclow ff_hot_rchigh
 BLOCK_BENCHES := comparator sample_hold buffer buffer_settle delay mirror core noise trip hold
 
-phase: rtl stimuli
-	mkdir -p build/sweeps
-	for c in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim $(SWEEPS) phase --corner $$c --at amp=0.15,0.4 --out build/sweeps/phase_$$c > build/sweeps/phase_$$c.log 2>&1 & \
-	done; wait; grep -h "^phase" build/sweeps/phase_*.log
+# The phase sweep makes twelve runs, both rotations of the delay line for two
+# amplitudes at three corners, PHASE_JOBS at a time.
+PHASE_JOBS ?= 6
 
-mismatch: rtl
+phase: rtl stimuli layout
+	python3 sweeps/phase.py coarse --jobs $(PHASE_JOBS)
+
+# Reads the results of make phase and reruns around each worst phase.
+phase-fine: rtl layout
+	python3 sweeps/phase.py fine --jobs $(PHASE_JOBS)
+
+# The voltage path's error stage by stage, for a peak on a sampling instant.
+voltage-path: stimuli layout
+	mkdir -p build/sweeps
+	$(SIGNOFF) sim $(SWEEPS) voltage_path --corner tt,ss_cold,ff_hot --at amp=0.15,0.4 -j 6 --out build/sweeps/voltage_path > build/sweeps/voltage_path.log 2>&1; status=$$?; cat build/sweeps/voltage_path.log; exit $$status
+
+# The core revised around one readout level, on the schematic.
+revision: layout
+	mkdir -p build/sweeps
+	$(SIGNOFF) sim sweeps/revision.toml core trip delay mirror --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/sweeps/revision > build/sweeps/revision.log 2>&1; status=$$?; cat build/sweeps/revision.log; exit $$status
+
+mismatch: rtl stimuli layout
 	mkdir -p build/sweeps
 	$(SIGNOFF) sim $(SWEEPS) pulse --corner tt --samples 8 -j 4 --out build/sweeps/mismatch | tee build/sweeps/mismatch.log
 
-crossings: rtl
+crossings: stimuli layout
 	mkdir -p build/sweeps
 	for c in $(CROSSINGS); do \
 	  $(SIGNOFF) sim $(SWEEPS) $(BLOCK_BENCHES) --corner $$c --out build/sweeps/crossing_$$c > build/sweeps/crossing_$$c.log 2>&1 & \
@@ -97,7 +114,8 @@ crossings: rtl
 # MODEL SWEEPS
 # Each runs the model testbench with the parameters of sweeps/model.toml and writes
 # build/sweeps/TARGET.csv; TARGET.log keeps what it printed.
-linearity calspread falseflags: model
+# The model's parameters come from block runs on the extracted layouts.
+linearity calspread falseflags: model layout
 	mkdir -p build/sweeps
 	python3 sweeps/$@.py > build/sweeps/$@.log 2>&1; status=$$?; cat build/sweeps/$@.log; exit $$status
 
@@ -107,14 +125,14 @@ sweep-plots:
 	python3 doc/plots.py
 
 # Offset contributors by sensitivity at tt; writes build/contributors/contributors_tt.md.
-contributors:
+contributors: layout
 	python3 sweeps/contributors.py --corner tt
 
-model-params:
+model-params: layout
 	mkdir -p build/sweeps
 	$(SIGNOFF) sim sweeps/model.toml model_params --corner tt --samples 8 --out build/sweeps/model_params | tee build/sweeps/model_params.log
 
-signoff: rtl
+signoff: rtl stimuli layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -1,4 +1,4 @@
-Whole channel: eight pulses of one amplitude at eight phases of the clock
+Whole channel: pulses of one amplitude at a series of phases of the clock
 .include ../cells/ninlatch.spice
 .include sampling_stage.spice
 .include readout_stage.spice
@@ -19,8 +19,16 @@ vrst rst_n 0 pwl(0 0 200n 0 200.2n {vdd})
 
 * INPUT
 * Unit pulses scaled to the amplitude under test, peaks 1003.125 ns apart, so
-* each falls 3.125 ns later in the clock period than the one before.
-xunit unit 0 phase_train
+* each falls 3.125 ns later in the clock period than the one before. A shift of
+* one period (25 ns) puts every peak into the other rotation of the delay line.
+* first, spacing and count give the included train's peaks in ns, and a smaller
+* count ends the run early.
+.param first=3600 spacing=1003.125 count=8 shift=0
+.csparam first={first}
+.csparam spacing={spacing}
+.csparam count={count}
+.csparam shift={shift}
+xunit unit 0 phase_train delay={shift}
 bsrc src 0 v = 0.7 + {amp} * (v(unit) - 0.7)
 rsrc src vin 1k
 vbl vbl 0 0.7
@@ -34,8 +42,10 @@ xro vdd vbench 0 flag vout clr readout_stage
 
 .save v(src) v(flag) v(xro.xstage.hold) v(vdd) v(amp)
 * Gear with a tight charge tolerance and the KLU solver, as in the pulse bench.
+* The run ends 778.125 ns after the last unshifted peak, 11.4 us for eight pulses,
+* which leaves room for the hold read 250 ns after a flag at the window's end.
 .options klu method=gear chgtol=1e-13 reltol=1e-4
-.tran 0.1n 11400n 0 0.2n
+.tran 0.1n {(first + (count - 1) * spacing + 778.125) * 1e-9} 0 0.2n
 
 .control
 * ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its default.
@@ -62,8 +72,8 @@ let worst_error_mv = 0
 let worst_delay_ns = 0
 let min_margin_mv = 1000
 let k = 0
-while k < 8
-  let tp = 3600n + k * 1003.125n
+while k < count
+  let tp = (first + shift + k * spacing) * 1n
   let t0 = tp - 300n
   let t1 = tp + 400n
   meas tran top max v(src) from=$&t0 to=$&t1

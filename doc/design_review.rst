@@ -6,8 +6,13 @@ CR-RC4 pulse, without simulation, and a second reading of the plan against the
 specification added one case (R1 to R12 and H1). The first cut was then run outside its
 own benches, at other clock phases and amplitudes and over mismatch seeds, and the
 revision of the plan that answers those runs was read once more by a reviewer who had
-no part in it (S1 to S9). S10 and S11 came from later runs of the drawn core. The plan
-carries every fix below. No limit was eased. Where a
+no part in it (S1 to S9). S10 and S11 came from later runs of the drawn core. The drawn
+core was then read block by block and run outside its benches (both rotations, pile-up
+pairs, a kit probe of PMOS mirror matching, mutants of cal_fsm and of the model, the
+set-up on a fresh clone), which gave T1 to T13, and the second revision of the plan (one
+readout level) was read by a reviewer who had no part in it (U1 to U5). T5 to T7 and T10
+to T13 belong to the voltage path, the logic bench and the measurement, and are taken up
+with them. The plan carries every fix below. No limit was eased. Where a
 fix is not in the circuit yet, the table says so and the case stands in
 ``signoff/pending``.
 
@@ -206,3 +211,87 @@ fix is not in the circuit yet, the table says so and the case stands in
        that grows with the cell current set the spread. One attempt is recorded in
        the note on the trim code over the corners, and the row stays pending.
      - ``trim_code_nominal`` (pulse bench), the trip-code bench at every corner.
+   * - T1
+     - A 0.15 V pulse whose peak falls 21.9 ns after a clock edge is held 5.84 mV low
+       at ss_cold (extracted core, odd rotation). Referred to the input, the decision
+       threshold at 0.4 V is about 5.6 mV at tt and 6.9 mV at ss_cold, of which the
+       path gain difference times the amplitude is 3.5 and 4.8 mV.
+     - Serious
+     - Both cells read out at one drain level: three equal common gates (tracking,
+       newest, previous) with one gate, the memory's drain on their sources in every
+       phase. Built on the schematic in ``sweeps/revision/`` and not drawn yet. The core
+       bench holds X at the comparator's own reset level and reads 5, 22, 45 and 55 uA.
+     - ``path_gain_difference`` (core bench), ``make revision``, the threshold budget.
+   * - T2
+     - The path gain difference has a sigma of 1.51% over 8 seeds, and +3 sigma holds
+       the 0.4 V pulse 20.5 mV off in the model.
+     - Serious
+     - A longer-L newest-sample mirror with a driven gate. Not in the circuit: the
+       candidate with an amplifier and follower matches to 0.18% sigma but its gate
+       loop oscillates (note on the newest-sample mirror). The row on the gain spread
+       over 8 seeds comes with that mirror.
+     - ``signoff/pending`` (newest_mirror_driven_gate, gain_spread_row).
+   * - T3
+     - Every peak of the pulse bench falls after an even clock edge, so the channel
+       decides in one rotation only, while the rotations differ by 6 LSB at tt.
+     - Serious
+     - The phase sweep covers 16 phases over two periods at every corner and refines
+       to 0.5 ns after each rotation's worst phase. The pulse bench moves its peaks to
+       the worst phase and rotation once the channel holds every phase.
+     - ``make phase``, ``make phase-fine``; the pulse bench's move is pending.
+   * - T4
+     - The trim code spreads 11 codes over the corners (11, 15, 22).
+     - Serious
+     - One readout level, so the rotation moves almost no charge, and the baseline cell
+       current from IBIAS alone. On the schematic the one-level core gives trip codes
+       of 10.5, 19.5 and 11.5 with rotation differences of 2 to 5 LSB. Cascoding the
+       flip and replica outputs on the drawn core alone narrowed the trip bench's
+       spread from 15 to 12 codes and was not kept.
+     - ``trim_code_nominal``, ``trim_code_spread``, the trip bench at every corner.
+   * - T8
+     - ``make pulse`` on a fresh clone stops with "there is no file
+       build/layout/delay_line.gds".
+     - Serious
+     - Every target that runs a bench with a drawn block builds the layouts first.
+     - The README's set-up on a fresh clone.
+   * - T9
+     - X and PIN carry no wire load between drawn blocks, and the estimates made before
+       drawing were 2 to 4 times low. GB couples to X and PIN where GA does not.
+     - Moderate
+     - Wire loads in the top cell from the drawn blocks' pin positions, and a mirrored
+       track plan for the memory gates, with the redrawn delay line. Not done yet.
+     - ``signoff/pending`` (wire_loads_between_blocks, redraw_delay_line).
+   * - U1
+     - A cell tracking at its own V_GS moves 0.11 to 0.12 V from 5 to 50 uA while a
+       fixed common gate's source falls 0.06 to 0.09 V, so one level at the baseline is
+       two levels at the peak.
+     - Serious
+     - The tracking cell's drain sits on a common gate equal to the readout ones, so
+       the level is the same function of the current in every phase.
+     - The core bench at 5, 22, 45 and 55 uA, the delay bench.
+   * - U2
+     - A matched mirror that fits the headroom at ss_cold has a gate time constant of
+       12 to 17 ns, and a fast driver costs the power.
+     - Serious
+     - A driven gate of at most 3 ns, with the candidates tabulated. The table is in the
+       note on the newest-sample mirror. The driven loop is not stable yet.
+     - ``signoff/pending`` (newest_mirror_driven_gate).
+   * - U3
+     - One 3.125 ns phase step adds 2.2 mV at 0.4 V just before the kept sample moves a
+       period, so the sweep under-reads the worst case.
+     - Moderate
+     - ``make phase-fine`` reruns in 0.5 ns steps after each rotation's worst phase,
+       found from the jump of the flag delay.
+     - ``make phase-fine``.
+   * - U4
+     - 30% margin at 0.4 V is out of reach while the voltage path loses 4 mV at the
+       phase where the kept sample is the peak's own.
+     - Serious
+     - The 4 mV is located stage by stage by the voltage-path bench (threshold budget).
+       Its fix belongs to the voltage path.
+     - ``make voltage-path``.
+   * - U5
+     - A five-pulse pulse bench takes CI past 30 minutes.
+     - Moderate
+     - Three pulses, placed at the worst phases once the sweep has found them.
+     - CI wall time in the README.

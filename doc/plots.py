@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -15,9 +14,6 @@ PLOTS = ROOT / "doc" / "plots"
 SIZE = (6, 4)  # inches at 100 dpi, 600 x 400 px
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CLOCK_NS = 25.0
-PHASE_STEP_NS = 3.125
-SUMMARY = re.compile(r"^phase (\w+) amp=([\d.]+):")
-PHASE = re.compile(r"^phase (\d+): error ([-+\d.eE]+) mV")
 
 
 class PlotError(Exception):
@@ -66,51 +62,27 @@ def linearity():
 
 
 # PHASE SWEEP
-def phase_runs():
-    """Per-phase errors of each corner and amplitude, from the runs that the phase logs name."""
-    logs = sorted(SWEEPS.glob("phase_*.log"))
-    if not logs:
-        raise PlotError("no build/sweeps/phase_*.log; run make phase first")
-    runs = {}
-    for log in logs:
-        for line in log.read_text().splitlines():
-            match = SUMMARY.match(line)
-            if not match:
-                continue
-            corner, amplitude = match[1], match[2]
-            run_log = SWEEPS / f"phase_{corner}" / "spec" / "phase" / f"{corner}_amp_{amplitude}" / "run.log"
-            if not run_log.is_file():
-                raise PlotError(f"{run_log.relative_to(ROOT)} is missing")
-            errors = {}
-            for run_line in run_log.read_text().splitlines():
-                found = PHASE.match(run_line)
-                if found:
-                    errors[int(found[1])] = float(found[2])
-            if sorted(errors) != list(range(8)):
-                raise PlotError(f"{run_log.relative_to(ROOT)} does not hold the errors of phases 0 to 7")
-            runs[corner, float(amplitude)] = [errors[k] for k in range(8)]
-    if not runs:
-        raise PlotError("the phase logs hold no summary line of a run; make phase has not finished or has failed")
-    return runs
-
-
 def phase():
-    runs = phase_runs()
+    rows = read_csv(SWEEPS / "phase.csv")
+    runs = {}
+    for row in rows:
+        point = float(row["phase_ns"]), float(row["error_mv"])
+        runs.setdefault((row["corner"], float(row["amplitude_v"])), []).append(point)
     amplitudes = sorted({amplitude for _, amplitude in runs})
     figure, axes = plt.subplots(1, len(amplitudes), sharey=True, figsize=SIZE, squeeze=False)
     for axis, amplitude in zip(axes[0], amplitudes):
-        phases = [k * PHASE_STEP_NS for k in range(8)]
         for corner in CORNERS:
             if (corner, amplitude) in runs:
-                axis.plot(phases, runs[corner, amplitude], "o-", markersize=3, label=corner)
+                axis.plot(*zip(*sorted(runs[corner, amplitude])), "o-", markersize=3, label=corner)
         axis.axhline(1e3 * (0.02 * amplitude + 2e-3), color="k", linewidth=0.8, linestyle="--", label="limit")
+        axis.axvline(CLOCK_NS, color="0.6", linewidth=0.8)
         axis.set_title(f"{amplitude:g} V", fontsize=9)
-        axis.set_xlabel("peak after clock edge (ns)")
-        axis.set_xlim(0, CLOCK_NS)
+        axis.set_xlabel("peak after even clock edge (ns)")
+        axis.set_xlim(0, 2 * CLOCK_NS)
     axes[0][0].set_ylabel("|peak error| (mV)")
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("Peak error against clock phase, transistors, extracted core", fontsize=9)
-    save(figure, "phase.png", "build/sweeps/phase_*.log")
+    figure.suptitle("Peak error against clock phase over both rotations, transistors, extracted core", fontsize=9)
+    save(figure, "phase.png", "build/sweeps/phase.csv")
 
 
 # CALIBRATION SPREAD

@@ -43,3 +43,14 @@ def test_train_written_at_one_nanosecond(tmp_path):
     assert steps == {1.0}
     assert max(values) == pytest.approx(0.7 + 0.25, abs=1e-6)
     assert values[times.index(500.0)] == max(values)
+
+
+def test_shifted_train_takes_a_delay(tmp_path):
+    text = stim.write("train", [(500.0, 0.25)], tmp_path, end_ns=1000, shifted=True).read_text()
+    lines = text.splitlines()
+    assert lines[1] == ".subckt train OUT VSS delay=0"
+    assert lines[-2] == "+ ) td={delay * 1e-9}"
+    plain = stim.write("plain", [(500.0, 0.25)], tmp_path, end_ns=1000).read_text().splitlines()
+    assert plain[1] == ".subckt plain OUT VSS"
+    assert plain[-2] == "+ )"
+

@@ -40,7 +40,7 @@ The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in 
 | Comparator decision at 1 LSB | at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns | comparator, extracted |
 | Hold switch resistance | at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm | sample_hold, extracted |
 | Hold injection at 0.7, 0.9, 1.1 V | within 0.5 mV | 0.31, 1.41, -0.06 mV | 0.44, 0.47, -0.12 mV | -0.09, 1.70, 1.85 mV | sample_hold, extracted |
-| Path gain difference (ramp error beside it) | within 0.5% | -0.84% (-14.4%) | -1.29% (-16.6%) | -1.21% (-23.4%) | core, extracted |
+| Path gain difference, worst of 22, 45 and 55 uA (slope from 45 to 55 uA, ramp error) | within 0.5% | -1.04% (-1.70%, -12.2%) | -1.56% (-3.03%, -12.2%) | -2.20% (-1.55%, -22.1%) | core, extracted |
 | Mirror gain error, 5 to 45 uA | within 1% | -0.12% | -0.57% | -0.09% | mirror, extracted |
 | Input noise per decision (estimate) | at most 0.5 mV, stretch 0.35 mV | 0.33 mV | 0.26 mV | 0.43 mV | noise, extracted |
 | Model against transistors, peak error as a share of the peak | at most 0.5% | 0.471% (worst at 0.4 V: 9.43 mV model, 7.87 mV extracted) | | | model |
@@ -56,6 +56,14 @@ The 0.15 V error at ss_cold was 5.12 mV with the extracted core. The hold capaci
 The model is held to the transistors at tt, where its agreement is required. At ss_cold it keeps the 0.15 V pulse's sample one period later than the extracted channel (flag 58.5 ns after the peak against 33.8 ns), so its 0.15 V error there (0.42 mV) does not stand for the transistors' 4.31 mV. With the wider input switch the model's trim code at ss_cold reads 19 against the channel's 22, and the model bench's trip deck moved from 19.6 to 17.0 codes there. That difference is not explained yet and stands in `signoff/pending`.
 
 The noise figures are estimates from `.noise` on a tracking cell, weighted by the variance of the difference of two samples one period apart and referred to the input. ngspice devices are silent in transient, so no transient run shows them, and the comparator's own noise is not in them.
+
+The core bench holds X at the comparator's own reset level (0.879, 0.903 and 0.863 V at tt, ss_cold and ff_hot), where it held an ideal 0.84 V before, and reads the gain difference at 22, 45 and 55 uA against a 5 uA baseline that has settled from reset. Its row is held to the worst of the three, so the figures above are larger than the -0.84, -1.29 and -1.21% that the 5 to 45 uA reading at 0.84 V gave. The model takes the 45 uA reading as its gain parameter.
+
+### Core revised around one readout level
+
+The decision threshold at 0.4 V, referred to the input, is 5.6 mV at tt and 6.9 mV at ss_cold on the drawn core, most of it the path gain difference times the amplitude, and one rotation adds 2.9 mV more at tt (`doc/threshold-budget.md`). A revision that holds each cell's drain at one level in every phase, through three equal common gates, exists as schematics in `sweeps/revision/` and is not drawn yet. `make revision` (schematic, 2026-12-23) gives a gain difference of -0.18, -1.26 and -0.75% at tt, ss_cold and ff_hot, trip codes of 10.5, 19.5 and 11.5 and rotation differences of 2 to 5 LSB, so it meets the gain row at tt only and leaves the threshold at 0.4 V at 2.1 mV (tt) and 5.3 mV (ss_cold). Its newest-sample mirror, a keeper for the previous-sample common gate, the layouts and the channel runs are still to come (`doc/one-readout-level.md`, `doc/newest-mirror.md`). Every channel figure in this README is from the drawn core.
+
+The voltage path holds a 0.4 V peak that falls on a sampling instant 4.4, 3.7 and 3.9 mV low at tt, ss_cold and ff_hot (`make voltage-path`, extracted sample_hold, 2026-12-23), against 0.2 to 1.5 mV at 0.15 V. The hold sample at 1.1 V with VI driven as in the channel and the charge that the kept capacitor shares with the buffer input at select are most of it. The threshold budget gives each stage.
 
 Rows still missed, and every part not built yet, stand in `signoff/pending`, which `signoff run` prints. The reasons behind each miss are in the notes under `doc/failures/`, the review of the plan and of its revision is in `doc/design_review.rst`, and the crossings of the specification's ranges are in `doc/crossings.md`.
 
@@ -85,18 +93,35 @@ The memory devices of cells A and B (four w=20 l=4 units each, with the input du
 
 These are make targets. The transistor sweeps use `sweeps/sweeps.toml` and the model sweeps `sweeps/model.toml`, both of which include the channel's configuration. All ran on 2026-12-23 with the extracted core and the calibration start wait. The phase sweep ran with the input switch at its present width, the others with the narrower switch of the commit before, which does not conduct during calibration and moves the pulse bench's errors by up to 1.3 mV (see the note on the hold capacitor settling at ss_cold).
 
-Phase sweep (`make phase`, transistors, extracted core with the input switch at its present width, run on 2026-12-23 before the decks took the KLU solver): the 0.15 V and 0.4 V pulses at eight phases of the period, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Every pulse was captured with exactly one flag, 25 to 57 ns after its peak.
+Phase sweep over both rotations (`make phase`, transistors, extracted core as in the CI run, 2026-12-23, runs in `build/sweeps/phase`): the 0.15 V and 0.4 V pulses at sixteen phases over two periods, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Phases 0 to 7 peak after an even clock edge and 8 to 15 after an odd one, so the channel decides in the other rotation of its delay line there. Every pulse was captured with exactly one flag.
 
-| Corner, amplitude | Phase 0 to 7 | Worst | Met |
-|---|---|---|---|
-| tt, 0.15 V | 0.10, 0.09, 0.13, 0.34, 0.83, 1.40, 2.11, 2.90 | 2.90 | 8 of 8 |
-| tt, 0.4 V | 4.04, 4.15, 4.59, 5.44, 6.63, 8.21, 4.80, 4.25 | 8.21 | 8 of 8 |
-| ss_cold, 0.15 V | 1.50, 1.73, 2.09, 2.57, 3.20, 3.95, 4.85, 5.86 | 5.86 | 7 of 8 |
-| ss_cold, 0.4 V | 3.65, 3.88, 4.48, 5.45, 6.81, 8.57, 10.73, 3.74 | 10.73 | 7 of 8 |
-| ff_hot, 0.15 V | 3.77, 0.13, 0.08, 0.28, 0.77, 1.31, 2.00, 2.75 | 3.77 | 8 of 8 |
-| ff_hot, 0.4 V | 2.91, 2.91, 3.26, 4.00, 5.07, 6.54, 3.90, 3.24 | 6.54 | 8 of 8 |
+| Corner, amplitude | Phases 0 to 7 (even edge) | Phases 8 to 15 (odd edge) | Worst | Met |
+|---|---|---|---|---|
+| tt, 0.15 V | 0.10, 0.09, 0.13, 0.34, 0.83, 1.40, 2.11, 2.90 | 3.98, 5.08, 6.40, 0.35, 0.72, 1.34, 2.05, 2.86 | 6.40 | 14 of 16 |
+| tt, 0.4 V | 4.04, 4.15, 4.59, 5.44, 6.63, 8.21, 4.80, 4.25 | 3.99, 4.12, 4.59, 5.39, 6.61, 5.71, 4.83, 4.28 | 8.21 | 16 of 16 |
+| ss_cold, 0.15 V | 1.50, 1.73, 2.09, 2.57, 3.20, 3.95, 4.85, 5.86 | 1.47, 1.69, 2.05, 2.55, 3.15, 3.93, 4.82, 5.83 | 5.86 | 14 of 16 |
+| ss_cold, 0.4 V | 3.65, 3.88, 4.48, 5.45, 6.81, 8.57, 10.73, 3.74 | 3.62, 3.85, 4.45, 5.42, 6.78, 5.03, 4.24, 3.77 | 10.73 | 15 of 16 |
+| ff_hot, 0.15 V | 3.77, 0.13, 0.08, 0.28, 0.77, 1.31, 2.00, 2.75 | 3.85, 5.01, 6.30, 7.76, 0.69, 1.25, 1.93, 2.76 | 7.76 | 13 of 16 |
+| ff_hot, 0.4 V | 2.91, 2.91, 3.26, 4.00, 5.07, 6.54, 3.90, 3.24 | 2.93, 2.91, 3.28, 4.00, 5.10, 4.89, 3.91, 3.25 | 6.54 | 16 of 16 |
 
-Two of the 48 errors miss their limit, both at ss_cold, against three with the narrower input switch (6.74 mV at 0.15 V and 11.16 mV at 0.4 V before, see the note on the hold capacitor settling at ss_cold). The error grows with the phase until the kept sample moves to the next period, and the misses lie at the far end of that range, which the threshold's growth with amplitude (the open path gain difference) stretches. The wider switch raised the errors at tt and ff_hot by up to 1.3 mV, inside their limits.
+Seven of the 96 errors miss their limit. The even-edge half repeats the earlier one-rotation sweep to the last digit. In the odd rotation the 0.15 V pulse is flagged 16 to 19 ns after its peak at tt and ff_hot from phase 8 on, one period earlier than in the even rotation, because calibration trims the worse rotation and the other one then decides with a threshold higher by the rotation difference (6 LSB at tt and 7 at ff_hot on the trip bench, about 3 mV at the input). At 0.15 V that moves the kept sample a period before the peak for three to four phases. At ss_cold, where the rotations differ by 1 LSB, the two halves agree within 0.05 mV and the misses are those of the large threshold (the path gain difference times the amplitude). The threshold budget in `doc/threshold-budget.md` gives the terms.
+
+Refinement (`make phase-fine`, same circuit, 2026-12-23, runs in `build/sweeps/phase_fine`): five pulses 0.5 to 2.5 ns after each rotation's worst phase, that is the last phase before the flag delay jumps by about a period, which is where the kept sample moves to the next period.
+
+| Corner, amplitude | Worst coarse phase | Errors 0.5 to 2.5 ns after it (mV) | Worst | Met | Sample moves (ns after the phase) |
+|---|---|---|---|---|---|
+| tt, 0.4 V | 5 (8.21 mV) | 5.53, 5.37, 5.23, 5.08, 4.95 | 8.21 | 5 of 5 | 0 to 0.5 |
+| tt, 0.4 V | 12 (6.61 mV) | 6.83, 6.49, 6.30, 6.10, 5.93 | 6.83 | 5 of 5 | 0.5 to 1 |
+| ss_cold, 0.15 V | 7 (5.86 mV) | 6.03, 6.22, 6.42, 1.44, 1.45 | 6.42 | 2 of 5 | 1.5 to 2 |
+| ss_cold, 0.15 V | 15 (5.83 mV) | 1.42, 1.44, 1.44, 1.46, 1.48 | 5.83 | 5 of 5 | 0 to 0.5 |
+| ss_cold, 0.4 V | 6 (10.73 mV) | 11.11, 11.51, 3.94, 3.87, 3.81 | 11.51 | 3 of 5 | 1 to 1.5 |
+| ss_cold, 0.4 V | 12 (6.78 mV) | 7.03, 7.29, 7.57, 7.85, 5.22 | 7.85 | 5 of 5 | 2 to 2.5 |
+| ff_hot, 0.15 V | 0 (3.77 mV) | 3.94, 4.12, 0.06, 0.13, 0.04 | 4.12 | 5 of 5 | 1 to 1.5 |
+| ff_hot, 0.15 V | 11 (7.76 mV) | 0.35, 0.41, 0.46, 0.54, 0.61 | 7.76 | 5 of 5 | 0 to 0.5 |
+| ff_hot, 0.4 V | 5 (6.54 mV) | 6.82, 7.09, 4.38, 4.24, 4.11 | 7.09 | 5 of 5 | 1 to 1.5 |
+| ff_hot, 0.4 V | 12 (5.10 mV) | 5.29, 5.50, 5.75, 5.98, 5.13 | 5.98 | 5 of 5 | 2 to 2.5 |
+
+Where the sample moves within the first 0.5 ns the true worst lies between the coarse phase and the first fine step and was not sampled. The refinement was not run for the 0.15 V pulse at tt, where the flag delay jumps twice in the odd rotation (after phases 10 and 15) and not once in the even one, and `sweeps/phase.py` stops with an error there. The worst figures over both sweeps are 11.51 mV at 0.4 V and 6.42 mV at 0.15 V at ss_cold, 6.83 and 6.40 mV at tt, and 7.09 and 7.76 mV at ff_hot. The odd rotation's misses at 0.15 V (tt and ff_hot) and the ss_cold misses stand in `signoff/pending`, and the pulse bench keeps its phases until the channel holds every phase.
 
 Pulse bench over mismatch (`make mismatch`, transistors, extracted core with the narrower input switch of the commit before, eight fixed seeds at tt, peak errors in mV against 5.0, 7.0 and 10.0 mV):
 
@@ -144,10 +169,13 @@ Each is within the budget of 100 s per simulated us at tt. With the machine to i
 On a fresh machine, from the project's root:
 
 ```
-make pulse      # builds cal_fsm for d_cosim and runs the channel's pulse bench at tt (about 15 minutes)
+make pulse      # builds cal_fsm for d_cosim and the four layouts, and runs the channel's pulse bench at tt (about 15 minutes)
 make test       # the tests that CI runs: RTL build, Verilator lint, pytest, stimulus regeneration
 make layout     # the four drawn blocks, from layout/*.tcl into build/layout with Magic
-make phase      # phase sweep at three corners (about 30 minutes on 8 cores)
+make phase      # phase sweep over both rotations: 16 phases in 50 ns, 0.15 and 0.4 V, three corners, 12 runs (about 40 minutes on 6 cores)
+make phase-fine # after make phase: 0.5 ns steps after each rotation's worst phase, 12 runs (about 25 minutes on 6 cores)
+make voltage-path  # the voltage path's error stage by stage for a peak on a sampling instant, three corners (about 6 minutes)
+make revision   # the core revised around one readout level, schematic: core, trip, delay and mirror benches at three corners
 make mismatch   # pulse bench over eight mismatch seeds at tt (about 35 minutes on 8 cores)
 make crossings  # each block's short bench at four crossings of the ranges
 make logic      # the logic testbenches of cal_fsm around the model (Icarus)
@@ -188,12 +216,13 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | buffer_settle | `benches/readout_buffer_settle.sp` | settle_ns, offset_mv, gain_db, current_ua |
 | comparator | `benches/comparator_decision.sp` | decision_ns, decision_ok, trip_na |
 | sample_hold | `benches/sample_hold_settle.sp` | settle_error_mv, ron_kohm, inject_*_mv |
-| core | `benches/core_sample.sp` | offset_na, ramp_error_pct, gain_difference_pct |
+| core | `benches/core_sample.sp` | x_level (the comparator's reset level, at which X is held), offset_na, ramp_error_pct, gain_22_pct, gain_45_pct, gain_55_pct, slope_45_55_pct, gain_difference_pct (the worst of the three) |
 | noise | `benches/noise_estimate.sp` | noise_sample_mv, noise_decision_mv (estimates) |
 | trip | `benches/trip_code.sp` | lsb_na, trip_code, offset_na, rotation_lsb, in the DAC's own LSB |
-| delay | `benches/delay_sample.sp` | held currents of both paths, cell_difference_pct |
+| delay | `benches/delay_sample.sp` | newest less previous held current at 5, 22, 45 and 55 uA, cell_difference_pct |
 | mirror | `benches/mirror_gain.sp` | gain_error_pct, offset_5ua_na |
-| phase | `benches/phase_sweep.sp` | captured, worst_error_mv, min_margin_mv, worst_delay_ns (outside CI) |
+| phase | `benches/phase_sweep.sp`, run by `sweeps/phase.py` | captured, worst_error_mv, min_margin_mv, worst_delay_ns, and each phase's error and flag delay (outside CI) |
+| voltage_path | `benches/voltage_path.sp` | source_mv, switch_mv, sample_mv, select_mv, buffer_mv, stage_mv, path_mv (outside CI) |
 | model | `benches/model_bench.py` (command) | the model's parameters, its peak errors, fast_misses, and at tt agreement_pct against the extracted channel |
 | logic | `benches/logic.py` (command, no corners) | failures, reset_unknowns |
 | flow | `flow/flow.py` (command, no corners) | setup_slack_ns, hold_slack_ns, route_violations |

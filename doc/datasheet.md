@@ -52,7 +52,7 @@ Every figure below names its source. "Extracted" means the channel with delay_li
 | 125 ns pulses at 80 MHz (stretch) | none missed | 15 of 16 missed | 16 of 16 | 3 of 16 | model bench, model |
 | Model against transistors on peak error | at most 0.5% of the peak | 0.471% | | | model bench, model and extracted |
 
-The held error is negative: the channel holds the sample taken at the last clock edge before the peak, plus the injection of the hold switch and the buffer offset. The worst case lies at the clock phase where the peak falls just before an edge, and the benches put the 0.15 V and 0.4 V peaks there. Over all eight phases of the period (`make phase`, extracted core with the present input switch, 2026-12-23) 46 of 48 captures hold their limit, and the two misses are at ss_cold (5.86 mV at 0.15 V, 10.73 mV at 0.4 V). Over 64 amplitudes at random phases the model holds 64 of 64 at tt and ff_hot and 63 of 64 at ss_cold (`make linearity`, model parameters from the narrower input switch).
+The held error is negative: the channel holds the sample taken at the last clock edge before the peak, plus the injection of the hold switch and the buffer offset. The worst case lies at the clock phase where the peak falls just before an edge, and the benches put the 0.15 V and 0.4 V peaks there. Over sixteen phases of two periods, so in both rotations of the delay line (`make phase`, extracted core, 2026-12-23), 89 of 96 captures hold their limit. The misses are the 0.15 V pulse at tt (up to 6.40 mV) and ff_hot (up to 7.76 mV) in the odd rotation, which calibration leaves with a threshold higher by the rotation difference, and both pulses at ss_cold (5.86 mV at 0.15 V, 10.73 mV at 0.4 V, and 6.42 and 11.51 mV in 0.5 ns steps after those phases with `make phase-fine`). The user must expect these errors at such phases until the core is revised. Over 64 amplitudes at random phases the model holds 64 of 64 at tt and ff_hot and 63 of 64 at ss_cold (`make linearity`, model parameters from the narrower input switch).
 
 ![Held peak against amplitude](plots/linearity.png)
 
@@ -68,7 +68,7 @@ Other figures of the blocks, all from the same run:
 | Comparator decision at 1 LSB (50 nA) | at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns | comparator bench, extracted |
 | Hold switch resistance | at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm | sample_hold bench, extracted |
 | Hold injection at 0.9 V and 1.1 V | within 0.5 mV | 1.41, -0.06 mV | 0.47, -0.12 mV | 1.70, 1.85 mV | sample_hold bench, extracted |
-| Path gain difference | within 0.5% | -0.84% | -1.29% | -1.21% | core bench, extracted |
+| Path gain difference, worst of 22, 45 and 55 uA with X at the comparator's level | within 0.5% | -1.04% | -1.56% | -2.20% | core bench, extracted |
 | Trim code, nominal matching | 15 to 21 | 15 | 22 | 11 | pulse bench, extracted |
 
 ## Noise
@@ -91,7 +91,7 @@ No seed saturates the trim, and none raised a false flag. Seven of eight seeds h
 
 ## Real-number model
 
-The model in `model/` forms I_C(n) from two sampled cell currents with the path gain difference, the offset and the alternating difference between the two rotations, and runs the unchanged cal_fsm. Every parameter comes from block runs that the model bench makes at its own corner. Its agreement with the extracted channel at tt is 0.335% of the peak at the worst of the three pulses, against 0.5%.
+The model in `model/` forms I_C(n) from two sampled cell currents with the path gain difference, the offset and the alternating difference between the two rotations, and runs the unchanged cal_fsm. Every parameter comes from block runs that the model bench makes at its own corner. Its agreement with the extracted channel at tt is 0.471% of the peak at the worst of the three pulses, against 0.5%.
 
 | Pulse | Model, tt | Extracted channel, tt | Model, ss_cold | Model, ff_hot |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ These are not met yet, and each stands in `signoff/pending` with its figure. No 
 
 - Over all clock phases two captures at ss_cold miss, 5.86 mV at 0.15 V and 10.73 mV at 0.4 V (see Performance). The pulse bench's phases hold every limit.
 - The nominal trim code spreads from 11 (ff_hot) to 22 (ss_cold) against the project's own window of 15 to 21, which keeps range for mismatch at every corner. Three recorded attempts did not narrow the spread. The channel still calibrates and captures at every corner, and no mismatch seed at tt saturates.
-- The path gain difference of the newest-sample path is -0.84 to -1.29% against 0.5%. It makes the threshold grow with the pulse amplitude, which is why the 0.4 V errors are larger than the 0.15 V ones.
+- The path gain difference of the newest-sample path is -1.04 to -2.20% against 0.5% (worst of 22, 45 and 55 uA). It makes the threshold grow with the pulse amplitude, which is why the 0.4 V errors are larger than the 0.15 V ones.
 - The hold switch's injection at 0.9 V and 1.1 V reaches 1.70 and 1.85 mV at ff_hot against 0.5 mV. The peak-error rows above include it.
 - The decision noise estimate is 0.43 mV rms at ff_hot against the 0.35 mV aim, and the 0.5 mV project row is met at every corner.
 - The peak error above 0.3 V is 1.97% at tt against the 1% stretch row, and the fast capture misses 15 of 16 pulses at tt. Both are stretch rows and gate nothing.
