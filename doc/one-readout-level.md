@@ -30,7 +30,7 @@ The drawn core's trip codes are those of the note on the trim code over the corn
 
 ## Still open
 
-- A keeper of its own on each common gate's source. The input dummy now holds the previous-sample source while a cell tracks, and its current, up to the peak current, comes from X while the comparator resets. The first stage of the comparator sources 15 uA, so this works on the baseline (trip bench) and not at the peak. It has not been run in the channel. The attempts are in the note on the resistor keepers.
+- A holder for the previous-sample common gate's source. The input dummy now holds it while a cell tracks, and its current, up to the peak current, comes from X while the comparator resets. The first stage of the comparator sources 15 uA, so this works on the baseline (trip bench) and not at the peak, and it has not been run in the channel. Without it, or with keepers that carry a fraction of the cell current, the trip code moves to 28.5 to 36.5. The attempts are in the note on the resistor keepers.
 - The newest-sample mirror with a longer L and a driven gate (note on the newest-sample mirror). Its candidate matches to 0.18% sigma but its gate loop oscillates.
 - The baseline cell current from IBIAS alone, with the flip and replica outputs at one drain level (note on the baseline cell current).
 - The layout of the revised delay line (short TA and TB, a mirrored track plan with shields for the memory gates) and path mirrors, their analog sign-off, and the wire loads between drawn blocks in the top cell.

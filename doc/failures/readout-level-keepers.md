@@ -8,6 +8,8 @@ A standard-Vt NMOS keeper under the common gates' bias was tried next. Its gate 
 
 With no keeper at all, the previous-sample source floats from the end of one compare window to the next. The cells alone then read 72 to 157 nA more on the newest path than on the previous one at 5 uA, and the trip code went to 28.5, 36.5 and 28.5 at tt, ss_cold and ff_hot (delay and trip benches, `make revision`), an offset of 0.6 to 0.8 uA into X. So that source must carry a current while no cell is on it.
 
+Small keepers under the input dummy's gate (nfet_01v8_lvt w=5 l=20, about 1/80 of the input current, on all three sources) behaved like none: the trip codes were 29.5, 36.5 and 28.5, and the newest path read 76 to 166 nA above the previous one at 5 uA (`signoff sim sweeps/revision.toml core trip delay`, schematic). The source must sit near the level that the cell's own current gives it when the cell connects, so its keeper current must be near the cell current, not a fraction of it.
+
 ## Fix
 
-The resistor keepers were removed. The tracking source always has a cell or the input dummy on it, and the newest source a cell for the whole period but the make-before-break of the rotation. While a cell tracks, the input dummy is switched onto the previous-sample source and holds its own sample there. With that, the newest path reads 6 nA above the previous one at 5 uA at tt and the trip codes are 10.5, 19.5 and 11.5. The dummy's current then flows from X while the comparator resets, up to the peak current, which the comparator's first stage (15 uA) can't source. A keeper with a bias of its own (a current from the bias block into a degenerated device of about 100 um2) must take over before the block is drawn, and it stays in `signoff/pending` with the rest of the revision.
+The resistor keepers were removed. The tracking source always has a cell or the input dummy on it, and the newest source a cell for the whole period but the make-before-break of the rotation. While a cell tracks, the input dummy is switched onto the previous-sample source and holds its own sample there. With that, the newest path reads 6 nA above the previous one at 5 uA at tt and the trip codes are 10.5, 19.5 and 11.5. The dummy's current then flows from X while the comparator resets, up to the peak current, which the comparator's first stage (15 uA) can't source. What takes over must hold the source near the level of a cell's current without drawing that current from X in the reset, for example the dummy on a source whose drain goes to a dump. The dump at the common gate's drain tried so far upset the trip bench (note on the previous sample steered at the common gate's drain). It stays in `signoff/pending` with the rest of the revision.
