@@ -45,7 +45,6 @@ run
 * HELD CURRENTS IN THE COMPARE WINDOW
 * Eight windows on each level, so both cells count on each path.
 let held = vector(8)
-let k = 0
 let m = 0
 foreach level 1300n 1600n 1900n 2200n
   let xs = 0

@@ -17,8 +17,9 @@ vdac bdac 0 0.6
 vcmp bcmp 0 0.6
 
 * CLOCK, RESET AND DECISIONS
-* CMP stands for the comparator: high while the pulse rises, low from 3 ns
-* after the peak, so the flag logic arms and freezes as in the channel.
+* CMP stands for the comparator: high while the pulse rises, low from 20 ns
+* after the peak, so the rise ends in the period after the peak and the flag
+* logic keeps the capacitor that sampled at the peak.
 vclk clkraw 0 pulse(0 {vdd} 0 0.1n 0.1n 12.4n 25n)
 xclk clkraw 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 vrst rst_n 0 pwl(0 0 200n 0 200.2n {vdd})
@@ -33,7 +34,7 @@ rsrc src vin 1k
 vbl vbl 0 0.7
 vcal cal 0 0
 vcalb cal_b 0 {vdd}
-vin_sink in 0 0.45
+vin_sink in 0 0.45  $ takes the transconductor's current at the cells' level
 xgm vdd 0 bgm vin vbl vi in cal cal_b rst_n gm_stage
 
 * TIMING, FLAG, HOLD AND READOUT
@@ -44,8 +45,7 @@ xbuf vdd 0 ibuf bufin vout vout readout_buffer
 xro vdd vbench 0 flag vout clr readout_stage
 
 .save v(flag) v(vout) v(vdd) v(src) v(vin) v(vi) v(xsh.ca) v(xsh.cb) v(bufin) v(xro.xstage.hold)
-* Gear with a tight charge tolerance; a 0.2 ns step cap keeps the core offset
-* within 1 nA of a run at 0.05 ns (schematic, tt).
+* Gear with a tight charge tolerance, as in the hold bench.
 .options method=gear chgtol=1e-13 reltol=1e-4
 .tran 0.1n 3400n 0 0.2n
 
@@ -55,6 +55,7 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 set half = $&half
 meas tran t_flag when v(flag)=$half rise=1
 meas tran top max v(src) from=900n to=1300n
+
 * STAGES
 * The peak falls on the sampling instant at 1100 ns, so the capacitor that opens
 * there keeps the peak's own sample; it is the higher of the two 10 ns later,
