@@ -1,18 +1,16 @@
 .subckt path_mirrors VDD VSS IB PIN X PX PX_B PD PD_B
+* PX, PX_B, PD and PD_B stay as ports of the drawn block and are not used here.
 * NEWEST SAMPLE MIRROR
 xm1a P1 PIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ input; lvt for headroom, small so that the mirror pole is near 1 ns; w=12 drawn as two units, common centroid with xm2
 xm1b P1 PIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc1 PIN PCAS P1 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74  $ low-voltage cascode at a quarter of the mirror's density, so its V_SG grows with half the mirror's overdrive
 xm2a P2 PIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ output, equal to xm1
 xm2b P2 PIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xc2 POUT PCAS P2 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74  $ holds xm2 at the drain voltage of xm1; four fingers keep the drain small on X
+xc2 X PCAS P2 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74  $ holds xm2 at the drain voltage of xm1; four fingers keep the drain small on X
 
-* STEERING
-xsxn POUT PX X VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ to X from the rotation to the latch
-xsxp POUT PX_B X VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ p side for the level of X at ss_cold
-xsdn POUT PD DMP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ to the dump while the comparator resets
-xsdp POUT PD_B DMP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdm DMP DMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ dump, keeps the output cascode saturated
+* The output stays on X in the comparator's reset as well. There the input dummy
+* sinks its own sample through the previous-sample common gate, and the newest
+* sample sourced here balances it, so X keeps its reset level at the peak.
 
 * BIAS
 * The cascode gate sits a fixed step below the mirror gate, so xm1 keeps a
