@@ -103,13 +103,16 @@ revision: layout
 
 mismatch: rtl stimuli layout
 	mkdir -p build/sweeps
-	$(SIGNOFF) sim $(SWEEPS) pulse --corner tt --samples 8 -j 4 --out build/sweeps/mismatch | tee build/sweeps/mismatch.log
+	$(SIGNOFF) sim $(SWEEPS) pulse --corner tt --samples 8 -j 4 --out build/sweeps/mismatch > build/sweeps/mismatch.log 2>&1; status=$$?; cat build/sweeps/mismatch.log; exit $$status
 
 crossings: stimuli layout
 	mkdir -p build/sweeps
+	status=0; pids=""; \
 	for c in $(CROSSINGS); do \
-	  $(SIGNOFF) sim $(SWEEPS) $(BLOCK_BENCHES) --corner $$c --out build/sweeps/crossing_$$c > build/sweeps/crossing_$$c.log 2>&1 & \
-	done; wait; cat build/sweeps/crossing_*.log
+	  $(SIGNOFF) sim $(SWEEPS) $(BLOCK_BENCHES) --corner $$c --out build/sweeps/crossing_$$c > build/sweeps/crossing_$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	cat build/sweeps/crossing_*.log; exit $$status
 
 # MODEL SWEEPS
 # Each runs the model testbench with the parameters of sweeps/model.toml and writes
@@ -130,7 +133,7 @@ contributors: layout
 
 model-params: layout
 	mkdir -p build/sweeps
-	$(SIGNOFF) sim sweeps/model.toml model_params --corner tt --samples 8 --out build/sweeps/model_params | tee build/sweeps/model_params.log
+	$(SIGNOFF) sim sweeps/model.toml model_params --corner tt --samples 8 --out build/sweeps/model_params > build/sweeps/model_params.log 2>&1; status=$$?; cat build/sweeps/model_params.log; exit $$status
 
 signoff: rtl stimuli layout
 	$(SIGNOFF) run $(CONFIG)
