@@ -6,7 +6,7 @@ CORNER ?= tt
 
 STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice tests/cases/edge_pulse.spice
 
-.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase phase-fine voltage-path revision mismatch crossings model-params contributors linearity calspread falseflags sweep-plots signoff clean
+.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase phase-fine voltage-path revision revision-channel mismatch crossings model-params contributors linearity calspread falseflags sweep-plots signoff clean
 
 all: rtl model stimuli
 
@@ -96,10 +96,29 @@ voltage-path: stimuli layout
 	mkdir -p build/sweeps
 	$(SIGNOFF) sim $(SWEEPS) voltage_path --corner tt,ss_cold,ff_hot --at amp=0.15,0.4 -j 6 --out build/sweeps/voltage_path > build/sweeps/voltage_path.log 2>&1; status=$$?; cat build/sweeps/voltage_path.log; exit $$status
 
-# The core revised around one readout level, on the schematic.
-revision: layout
+# The core with one readout level, drawn but not yet in the channel. Its layouts
+# are built into build/revision. revision signs off its two drawn blocks and runs
+# the core benches on their extracted netlists at three corners; revision-channel
+# runs the pulse bench at three corners and the model bench at tt on it.
+REVISION_LAYOUTS := build/revision/delay_line.gds build/revision/path_mirrors.gds
+
+build/revision/%.gds: sweeps/revision/layout/%.tcl layout/helpers.tcl
+	mkdir -p build/revision
+	cd build/revision && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../sweeps/revision/layout/$*.tcl </dev/null
+	test -s $@
+
+revision: layout $(REVISION_LAYOUTS)
 	mkdir -p build/sweeps
-	$(SIGNOFF) sim sweeps/revision.toml core trip delay mirror --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/sweeps/revision > build/sweeps/revision.log 2>&1; status=$$?; cat build/sweeps/revision.log; exit $$status
+	{ $(SIGNOFF) run sweeps/revision/delay_line.toml && \
+	  $(SIGNOFF) run sweeps/revision/path_mirrors.toml && \
+	  $(SIGNOFF) sim sweeps/revision.toml core trip delay mirror noise --corner tt,ss_cold,ff_hot -j 6 --out build/sweeps/revision; } \
+	  > build/sweeps/revision.log 2>&1; status=$$?; cat build/sweeps/revision.log; exit $$status
+
+revision-channel: rtl stimuli layout $(REVISION_LAYOUTS)
+	mkdir -p build/sweeps
+	{ $(SIGNOFF) sim sweeps/revision.toml pulse --corner tt,ss_cold,ff_hot -j 3 --out build/sweeps/revision_pulse && \
+	  $(SIGNOFF) sim sweeps/revision.toml model --corner tt --out build/sweeps/revision_model; } \
+	  > build/sweeps/revision_channel.log 2>&1; status=$$?; cat build/sweeps/revision_channel.log; exit $$status
 
 mismatch: rtl stimuli layout
 	mkdir -p build/sweeps
