@@ -31,14 +31,18 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/helper
 
 layout: $(LAYOUTS)
 
+# The one-level core drawn outside the channel (see the revision targets below).
+REVISION_LAYOUTS := build/revision/delay_line.gds build/revision/path_mirrors.gds
+
 build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	mkdir -p build/layout
 	cd build/layout && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
 
 # The PNGs in doc/layout are written from these layouts by KLayout.
-plots: layout
+plots: layout $(REVISION_LAYOUTS)
 	klayout -zz -r layout/plot_layouts.py -rd gds=build/layout -rd out=doc/layout
+	klayout -zz -r layout/plot_layouts.py -rd gds=build/revision -rd out=doc/layout/revision -rd blocks=delay_line,path_mirrors
 
 # GENERATED STIMULI
 stimuli: $(STIMULI)
@@ -100,8 +104,6 @@ voltage-path: stimuli layout
 # are built into build/revision. revision signs off its two drawn blocks and runs
 # the core benches on their extracted netlists at three corners; revision-channel
 # runs the pulse bench at three corners and the model bench at tt on it.
-REVISION_LAYOUTS := build/revision/delay_line.gds build/revision/path_mirrors.gds
-
 build/revision/%.gds: sweeps/revision/layout/%.tcl layout/helpers.tcl
 	mkdir -p build/revision
 	cd build/revision && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../sweeps/revision/layout/$*.tcl </dev/null

@@ -1,11 +1,14 @@
 # Writes a small PNG of each drawn block, with the kit's layer colours.
-# Run as: klayout -zz -r layout/plot_layouts.py -rd gds=build/layout -rd out=doc/layout
+# Run as: klayout -zz -r layout/plot_layouts.py -rd gds=build/layout -rd out=doc/layout,
+# with -rd blocks=delay_line,path_mirrors for a subset.
 import os
 
 import pya
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 BLOCKS = ["delay_line", "path_mirrors", "comparator", "sample_hold"]
+if "blocks" in globals():
+    BLOCKS = blocks.split(",")  # noqa: F821, set by -rd
 
 os.makedirs(out, exist_ok=True)  # noqa: F821, set by -rd
 for block in BLOCKS:

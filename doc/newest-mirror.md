@@ -4,7 +4,7 @@ The newest-sample mirror copies the current I (5 to 55 uA) that the revised core
 
 ## Coupled candidate
 
-The cell is a `path_mirrors` with the revision's ports, so it can stand in `sweeps/revision/path_mirrors.spice` as it is.
+The cell has the port list of path_mirrors (PX, PX_B, PD and PD_B unused), so it can stand in `sweeps/revision/path_mirrors.spice` as it is.
 
 | Port | Direction | Use |
 |---|---|---|

@@ -13,3 +13,5 @@ Small keepers under the input dummy's gate (nfet_01v8_lvt w=5 l=20, about 1/80 o
 ## Fix
 
 The resistor keepers were removed. The tracking source always has a cell or the input dummy on it, and the newest source a cell for the whole period but the make-before-break of the rotation. While a cell tracks, the input dummy is switched onto the previous-sample source and holds its own sample there. With that, the newest path reads 6 nA above the previous one at 5 uA at tt and the trip codes are 10.5, 19.5 and 11.5. The dummy's current then flows from X while the comparator resets, up to the peak current, which the comparator's first stage (15 uA) can't source. What takes over must hold the source near the level of a cell's current without drawing that current from X in the reset, for example the dummy on a source whose drain goes to a dump. The dump at the common gate's drain tried so far upset the trip bench (note on the previous sample steered at the common gate's drain). It stays in `signoff/pending` with the rest of the revision.
+
+That current is now balanced in the reset. The newest-sample mirror's output stays on X in every phase, with no steering switch and no dump, so while the comparator resets X takes the newest cell's current from the mirror and gives the dummy's own sample to the previous-sample common gate. The two differ by the input's change over half a period, which the comparator's reset diode (15 uA) takes. On the schematic the trip codes were then 13.5, 18.5 and 14.5 at tt, ss_cold and ff_hot with rotation differences of 5, 0 and 2 LSB, and the gain difference at ss_cold fell from -1.26 to -0.77%, because the steering switch's drop at the peak is gone (`signoff sim` of the core and trip benches on the schematic, 2026-12-23). Whether the half-period difference, which the comparator's auto-zero stores and which grows with the input's slope, moves the decision threshold in the channel has not been measured.
