@@ -219,8 +219,10 @@ fix is not in the circuit yet, the table says so and the case stands in
      - Serious
      - Both cells read out at one drain level: three equal common gates (tracking,
        newest, previous) with one gate, the memory's drain on their sources in every
-       phase. Built on the schematic in ``sweeps/revision/`` and not drawn yet. The core
-       bench holds X at the comparator's own reset level and reads 5, 22, 45 and 55 uA.
+       phase, drawn and extracted in ``sweeps/revision/`` but not in the channel, where
+       it misses model_agreement and trim_code_spread. On it the core bench, which holds
+       X at the comparator's own reset level, reads -0.17, -0.75 and -1.27% at tt,
+       ss_cold and ff_hot, and the threshold at 0.4 V is 2.1 and 3.9 mV.
      - ``path_gain_difference`` (core bench), ``make revision``, the threshold budget.
    * - T2
      - The path gain difference has a sigma of 1.51% over 8 seeds, and +3 sigma holds
@@ -228,8 +230,9 @@ fix is not in the circuit yet, the table says so and the case stands in
      - Serious
      - A longer-L newest-sample mirror with a driven gate. Not in the circuit: the
        candidate with an amplifier and follower matches to 0.18% sigma but its gate
-       loop oscillates (note on the newest-sample mirror). The row on the gain spread
-       over 8 seeds comes with that mirror.
+       loop oscillated, and the stable candidate that followed matches to 0.25% sigma
+       but settles in 9 to 37 ns (note on the newest-sample mirror). The row on the
+       gain spread over 8 seeds comes with that mirror.
      - ``signoff/pending`` (newest_mirror_driven_gate, gain_spread_row).
    * - T3
      - Every peak of the pulse bench falls after an even clock edge, so the channel
@@ -243,10 +246,12 @@ fix is not in the circuit yet, the table says so and the case stands in
      - The trim code spreads 11 codes over the corners (11, 15, 22).
      - Serious
      - One readout level, so the rotation moves almost no charge, and the baseline cell
-       current from IBIAS alone. On the schematic the one-level core gives trip codes
-       of 10.5, 19.5 and 11.5 with rotation differences of 2 to 5 LSB. Cascoding the
-       flip and replica outputs on the drawn core alone narrowed the trip bench's
-       spread from 15 to 12 codes and was not kept.
+       current from IBIAS alone. The drawn one-level revision gives trip codes of
+       15.5, 22.5 and 19.5 (a 7-code spread against 15), but its rotation difference
+       of 3 to 7 LSB sets calibration, so the channel trims it to 18, 26 and 23. The
+       rotation difference moves with the edges of phase_gen (note on the rotation
+       difference). Cascoding the flip and replica outputs on the present core alone
+       narrowed the trip bench's spread from 15 to 12 codes and was not kept.
      - ``trim_code_nominal``, ``trim_code_spread``, the trip bench at every corner.
    * - T8
      - ``make pulse`` on a fresh clone stops with "there is no file
@@ -258,9 +263,12 @@ fix is not in the circuit yet, the table says so and the case stands in
      - X and PIN carry no wire load between drawn blocks, and the estimates made before
        drawing were 2 to 4 times low. GB couples to X and PIN where GA does not.
      - Moderate
-     - Wire loads in the top cell from the drawn blocks' pin positions, and a mirrored
-       track plan for the memory gates, with the redrawn delay line. Not done yet.
-     - ``signoff/pending`` (wire_loads_between_blocks, redraw_delay_line).
+     - The redrawn delay line of the revision has a mirrored track plan with shields
+       for the memory gates (GA and GB within 0.05 fF of each other to every net). The
+       wire loads on X and PIN are estimated from its pin positions (20 and 10 fF) and
+       are not in the channel's top cell yet.
+     - The delay line's layout note, ``signoff/pending`` (wire_loads_between_blocks,
+       redraw_delay_line).
    * - U1
      - A cell tracking at its own V_GS moves 0.11 to 0.12 V from 5 to 50 uA while a
        fixed common gate's source falls 0.06 to 0.09 V, so one level at the baseline is
@@ -274,7 +282,8 @@ fix is not in the circuit yet, the table says so and the case stands in
        12 to 17 ns, and a fast driver costs the power.
      - Serious
      - A driven gate of at most 3 ns, with the candidates tabulated. The table is in the
-       note on the newest-sample mirror. The driven loop is not stable yet.
+       note on the newest-sample mirror. The stable candidate's gate time constant is
+       0.9 ns, but its loop settles in 9 to 37 ns, so it is not used.
      - ``signoff/pending`` (newest_mirror_driven_gate).
    * - U3
      - One 3.125 ns phase step adds 2.2 mV at 0.4 V just before the kept sample moves a

@@ -61,7 +61,7 @@ The core bench holds X at the comparator's own reset level (0.879, 0.903 and 0.8
 
 ### Core revised around one readout level
 
-The decision threshold at 0.4 V, referred to the input, is 5.6 mV at tt and 6.9 mV at ss_cold on the drawn core, most of it the path gain difference times the amplitude, and one rotation adds 2.9 mV more at tt (`doc/threshold-budget.md`). A revision that holds each cell's drain at one level in every phase, through three equal common gates, exists as schematics in `sweeps/revision/` and is not drawn yet. `make revision` (schematic, 2026-12-23) gives a gain difference of -0.18, -1.26 and -0.75% at tt, ss_cold and ff_hot, trip codes of 10.5, 19.5 and 11.5 and rotation differences of 2 to 5 LSB, so it meets the gain row at tt only and leaves the threshold at 0.4 V at 2.1 mV (tt) and 5.3 mV (ss_cold). Its newest-sample mirror, a keeper for the previous-sample common gate, the layouts and the channel runs are still to come (`doc/one-readout-level.md`, `doc/newest-mirror.md`). Every channel figure in this README is from the drawn core.
+The decision threshold at 0.4 V, referred to the input, is 5.6 mV at tt and 6.9 mV at ss_cold on the drawn core, most of it the path gain difference times the amplitude, and one rotation adds 2.9 mV more at tt (`doc/threshold-budget.md`). A revision holds each cell's drain at one level in every phase, through three equal common gates, and keeps the newest-sample mirror on X in every phase. Its delay line and path mirrors are drawn in `sweeps/revision/layout/` and pass their own sign-off, and `make revision` (extracted, 2026-12-23) gives a gain difference of -0.17, -0.75 and -1.27% at tt, ss_cold and ff_hot, a noise of 0.21, 0.16 and 0.30 mV and a threshold at 0.4 V of 2.1 mV (tt) and 3.9 mV (ss_cold). It is not in the channel, because runs of the channel with it miss two rows that the drawn core meets: the model's agreement at tt (1.06% against 0.5%) and the trim code of one mismatch sample (31 against 3 to 29). Its rotation difference of 3 to 7 LSB moves with edges of tens of picoseconds in phase_gen, and calibration follows the worse rotation (`doc/one-readout-level.md`, `doc/failures/rotation-timing.md`). Every channel figure in this README is from the drawn core.
 
 The voltage path holds a 0.4 V peak that falls on a sampling instant 4.4, 3.7 and 3.9 mV low at tt, ss_cold and ff_hot (`make voltage-path`, extracted sample_hold, 2026-12-23), against 0.2 to 1.5 mV at 0.15 V. The hold sample at 1.1 V with VI driven as in the channel and the charge that the kept capacitor shares with the buffer input at select are most of it. The threshold budget gives each stage.
 
@@ -177,7 +177,8 @@ make layout     # the four drawn blocks, from layout/*.tcl into build/layout wit
 make phase      # phase sweep over both rotations: 16 phases in 50 ns, 0.15 and 0.4 V, three corners, 12 runs (about 40 minutes on 6 cores)
 make phase-fine # after make phase: 0.5 ns steps after each rotation's worst phase, 12 runs (about 25 minutes on 6 cores)
 make voltage-path  # the voltage path's error stage by stage for a peak on a sampling instant, three corners (about 6 minutes)
-make revision   # the core revised around one readout level, schematic: core, trip, delay and mirror benches at three corners
+make revision   # the one-level revision: its layouts, both blocks' sign-off, and the core, trip, delay, mirror and noise benches at three corners (about 10 minutes)
+make revision-channel  # the one-level revision in the channel: pulse bench at three corners and model bench at tt (about 30 minutes)
 make mismatch   # pulse bench over eight mismatch seeds at tt (about 35 minutes on 8 cores)
 make crossings  # each block's short bench at four crossings of the ranges
 make logic      # the logic testbenches of cal_fsm around the model (Icarus)
@@ -206,7 +207,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `benches/` | ngspice decks, the d_cosim wrapper, the stimulus generator, the model bench and the logic testbenches |
 | `tests/` | pytest cases, generated stimuli in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the channel's configuration, one configuration a drawn block, the locked limits and the pending list |
-| `sweeps/` | the configurations and scripts of the sweeps outside CI, and the offset contributors |
+| `sweeps/` | the configurations and scripts of the sweeps outside CI, the offset contributors, and the one-level revision of the core (`sweeps/revision/`) with its layout scripts |
 | `doc/` | datasheet, design review, crossings, notes on design failures, layout and sweep plots |
 
 | Bench | Deck | Figures |

@@ -1,6 +1,6 @@
 # Decision threshold budget
 
-The channel keeps the voltage sample taken one clock before the first clock at which I_C falls below zero. How far before the peak that sample may lie is set by the decision threshold, the rise per period below which I_C reads as negative. Referred to the input, each millivolt of threshold moves the kept sample earlier on the slope of the pulse, so the threshold and the voltage path's own error together set the peak error at the worst clock phase. This note gives both term by term at tt and ss_cold for the 0.15 V and 0.4 V pulses, for the drawn core (before) and for the core revised around one readout level (after, schematic only, `sweeps/revision/`).
+The channel keeps the voltage sample taken one clock before the first clock at which I_C falls below zero. How far before the peak that sample may lie is set by the decision threshold, the rise per period below which I_C reads as negative. Referred to the input, each millivolt of threshold moves the kept sample earlier on the slope of the pulse, so the threshold and the voltage path's own error together set the peak error at the worst clock phase. This note gives both term by term at tt and ss_cold for the 0.15 V and 0.4 V pulses, for the present core (before) and for the core revised around one readout level (after, drawn and extracted in `sweeps/revision/`, not in the channel).
 
 ## Conversion to the input
 
@@ -16,16 +16,16 @@ The cell current against the input (model bench's front-end run, `signoff sim sw
 | Settling, before | ramp error of -12.2% at both corners scales the terms above by 1/(1 - 0.122) | 0.36 | 0.69 | 0.36 | 0.84 |
 | Sum in the better rotation, before | | 2.93 | 5.64 | 2.95 | 6.91 |
 | Rotation difference, before | trip bench, 6 LSB at tt, 1 LSB at ss_cold, added in one rotation | 2.92 | 2.92 | 0.43 | 0.43 |
-| Path gain difference times amplitude, after | core bench on the revision (-0.08, -0.13% at tt, -0.46, -0.90% at ss_cold) | 0.12 | 0.53 | 0.69 | 3.62 |
-| Settling, after | ramp error of -5.5% (tt) and -7.8% (ss_cold) | 0.09 | 0.12 | 0.17 | 0.42 |
-| Sum in the better rotation, after | | 1.67 | 2.11 | 2.16 | 5.34 |
-| Rotation difference, after | trip bench on the revision, 2 LSB at tt, 5 LSB at ss_cold | 0.97 | 0.97 | 2.17 | 2.17 |
+| Path gain difference times amplitude, after | core bench on the revision (-0.09, -0.12% at tt, -0.21, -0.59% at ss_cold) | 0.14 | 0.48 | 0.32 | 2.37 |
+| Settling, after | ramp error of -5.9% (tt) and -5.6% (ss_cold) | 0.10 | 0.12 | 0.10 | 0.22 |
+| Sum in the better rotation, after | | 1.70 | 2.06 | 1.72 | 3.89 |
+| Rotation difference, after | trip bench on the revision, 6 LSB at tt, 3 LSB at ss_cold | 2.94 | 2.94 | 1.29 | 1.29 |
 
 The runs behind the table, all on 2026-12-23:
 - Before: `signoff sim signoff/ninlatch.toml core --corner C` (extracted core, results in `build/sweeps/core_landed_C`), and the trip bench `signoff sim signoff/ninlatch.toml trip` at tt (rotation 6 LSB). The ss_cold rotation difference (1 LSB, extracted) is the one in the note on the trim code over the corners.
-- After: `make revision` (schematic, results in `build/sweeps/revision`).
+- After: `make revision` (extracted revision, results in `build/sweeps/revision`).
 
-Before the revision the 0.4 V threshold is 5.6 mV at tt and 6.9 mV at ss_cold in the better rotation, most of it the path gain difference. The rotation difference adds 2.9 mV at tt in the other rotation, which the phase sweep over both rotations shows as the early captures of the 0.15 V pulse at phases 8 to 11 at tt and ff_hot. The revision takes the tt threshold at 0.4 V to 2.1 mV, within the 3.5 mV target, but leaves 5.3 mV at ss_cold. There the newest-sample mirror alone loses 0.56% at 45 uA (mirror bench), and the cells 0.25% (delay bench), which is why the revision's next step is the matched mirror with a driven gate.
+Before the revision the 0.4 V threshold is 5.6 mV at tt and 6.9 mV at ss_cold in the better rotation, most of it the path gain difference. The rotation difference adds 2.9 mV at tt in the other rotation, which the phase sweep over both rotations shows as the early captures of the 0.15 V pulse at phases 8 to 11 at tt and ff_hot. The drawn revision takes the threshold at 0.4 V to 2.1 mV at tt and 3.9 mV at ss_cold in the better rotation, so the path gain difference no longer dominates at tt. At ss_cold the cells and the mirror still lose 0.59% at 45 uA (the mirror 0.30% of it, mirror bench). The rotation difference is now the larger term at tt: its 6 LSB put the threshold in the other rotation at 5.0 mV. The revision is not in the channel yet (note on one readout level).
 
 ## Voltage path at the peak's own phase
 
