@@ -87,7 +87,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project. The f
 | comparator | 47.2 x 18.5 | decision at 1 LSB, at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns |
 | sample_hold | 36.5 x 69.4 | hold switch resistance, at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm |
 
-The memory devices of cells A and B (four w=20 l=4 units each, with the input dummy's units at the ends) and the two mirror and cascode pairs are drawn in common centroid. The held nodes of sample_hold are shielded from VI, which couples 0.39 fF to each capacitor and 0.23 fF to the buffer input (extracted). `make plots` writes the pictures in `doc/layout/` with KLayout from the built layouts.
+The memory devices of cells A and B (four w=20 l=4 units each, with the input dummy's units at the ends) and the two mirror and cascode pairs are drawn in common centroid. The held nodes of sample_hold are shielded from VI, which couples 0.39 fF to each capacitor and 0.23 fF to the buffer input (extracted). `make plots` writes the pictures in `doc/layout/` with KLayout from the built layouts, and those of the one-level revision's delay line and path mirrors in `doc/layout/revision/`.
 
 ### Sweeps outside CI
 
