@@ -8,3 +8,7 @@ The baseline cell current runs from 5.3 uA (ss_cold) to 10.8 uA (ff_hot), becaus
 | cascoded flip and replica, 5 uA bias | 10.5 (6) | 17.5 (1) | 5.5 (5) |
 
 `signoff sim signoff/ninlatch.toml trip` at each corner. The spread fell from 15 to 12 codes, and tt moved down by one code, which takes the pulse bench's code at tt below 15. On the drawn core the rotation's charge steps, not the cell current, set most of the spread, so the change was not kept. It belongs with the one-level delay line, where the rotation no longer moves charge, and is listed with it in `signoff/pending`.
+
+## On the revised core
+
+On the core revised around one readout level the same aim was met in gm_stage: cascodes on the flip output and the replica's output on one gate, J copies that stay saturated, and the cell bias xb3 equal to its diode. The baseline cell current follows IBIAS within 6% of the LSB over the corners, and the rotation's charge steps, the other part of the spread, were removed in phase_gen. The figures are in the note on the trim code on the revised core, and the J sink's triode region at ff_hot, which had set most of the 12 uA there, in the note on the J sink.
