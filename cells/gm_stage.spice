@@ -37,14 +37,15 @@ xcl2 PCS PCS PCL VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=2
 xcl3 PCS IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 uA
 
 * J SINK
-* J takes its gate from the replica through a low-pass near 2 MHz. Slower noise
+* J takes its gate from the replica through a low-pass near 1.5 MHz. Slower noise
 * is common to two samples one period apart and cancels in I_C. The resistor is
 * shorted while RST_N is low, so J has settled when calibration starts. The
-* replica's few uA charge the capacitor in under 150 ns in reset, which bounds it.
+* replica's few uA charge the J gates and the capacitor in about 200 ns of reset
+* at ss_cold, and JG is within 2 mV of its level 400 ns after the release.
 xj0 JD JD JS0 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ J diode; wide, so J stays saturated with IN at 0.39 V at ff_hot
 xjr0 JS0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30  $ 24 kOhm
 xjf JD JG VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ about 160 kOhm
-xjc JG VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF, with the J gates near 0.65 pF
+xjc JG VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF, the J gates add about 0.45 pF
 xjs JD RST_B JG VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ shorts the filter in reset
 xri RST_B RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrp RST_B RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

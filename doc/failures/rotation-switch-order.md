@@ -12,7 +12,7 @@ We recorded the core's node voltages and device currents over the last 16 period
 
 ## Attempts
 
-Trip bench deck with the test ramp shortened to 30 levels from +12 LSB, run on the netlist of the command above with phase_gen swapped (schematic). Trip code (rotation difference in LSB):
+The first row is the command above. The others are the trip deck with its test ramp shortened to 30 levels from +12 LSB, run on the netlist of that command with phase_gen swapped (schematic). On the unchanged revision the shortened deck read 12.5 (4) at tt, so its codes carry about one code of uncertainty. Trip code (rotation difference in LSB):
 
 | phase_gen | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -25,8 +25,8 @@ Trip bench deck with the test ramp shortened to 30 levels from +12 LSB, run on t
 
 Attempt 1 removed the pulse and left the gap on the previous-sample common gate. Attempt 2 closed that gap, but at ss_cold the outgoing newest cell still floated between AP or BP and AX or BX, for 0.18 ns in one rotation and 0.10 ns in the other. Attempt 3 held the newest-sample switches until 2.3 ns after the edge at ss_cold, 0.6 ns before the comparator's release, and the transient of the late break moved the codes by up to 14. Attempts 4 and 5 steer the cells from the Q outputs of two equal flops, so the incoming cell always switches on a rising Q and the outgoing one on a falling Q.
 
-With the baseline cell current from IBIAS, attempt 5 read 12.5, 13.5 and 17.5 (rotation 0, 1, 0; `signoff sim sweeps/revision.toml trip`, schematic). At ff_hot the cell current fell from 12.1 to 6.8 uA, the outgoing newest cell's drain dropped 0.12 V while it floated, and the recovery was still putting 1.4 uA into X at the release. Attempt 4, whose outgoing newest cell stays on PIN's common gate until it is on the previous-sample one, read 11.5, 13.5 and 14.5 with the same gm_stage.
+With the baseline cell current from IBIAS (flip output at 1.6 times its diode), attempt 5 read 12.5, 13.5 and 17.5 (rotation 0, 1, 0; `signoff sim sweeps/revision.toml trip`, schematic). At ff_hot the cell current fell from 12.1 to 6.8 uA, the outgoing newest cell's drain dropped 0.12 V while it floated, and the recovery was still putting 1.4 uA into X at the release. Attempt 4, whose outgoing newest cell stays on PIN's common gate until it is on the previous-sample one, read 11.5, 13.5 and 14.5 with the same gm_stage (shortened deck), and 11.5, 13.5 and 14.5 (rotation 0, 1, 0) on the full trip bench with the flip output at 1.5 times.
 
 ## Fix
 
-Attempt 4 is kept in phase_gen. The trip codes with it are in the note on the trim code on the revised core.
+Attempt 4 is kept as the revised core's phase generator, `sweeps/trim/phase_gen.spice`, which `sweeps/trim/trim.toml` adds to the revision's configuration. The drawn core keeps its own (note on the shared phase generator). The trip codes are in the note on the trim code on the revised core.

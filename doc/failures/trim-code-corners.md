@@ -66,6 +66,17 @@ The replica's output mirror (xfr2) was widened from w=28 to w=32.5, so that J ta
 
 Every corner moved up by 3 to 5 codes, and the spread grew by one code. The cell current sets where the codes sit, not how far apart they are, so gm_stage was left as built.
 
+## Attempt 4: baseline cell current from IBIAS
+
+gm_stage now puts the flip output and the replica's output under equal cascodes on one gate, keeps J saturated at ff_hot (it was in triode there) and takes the cell bias equal to its 5 uA diode. The cells carry 5.7, 4.9 and 6.8 uA at tt, ss_cold and ff_hot, against 7.1, 5.0 and 12.1 uA before (front-end bench on the revised delay line, schematic).
+
+| Trip bench, extracted core, drawn phase_gen | tt | ss_cold | ff_hot | spread |
+|---|---|---|---|---|
+| previous gm_stage, pedestal of 13 units | 13.5 (5) | 21.5 (1) | 8.5 (5) | 13 |
+| this gm_stage, pedestal of 10 units | 14.5 (7) | 18.5 (1) | 13.5 (7) | 5 |
+
+`signoff sim signoff/ninlatch.toml trip --corner tt,ss_cold,ff_hot -j 2`, rotation difference in LSB in parentheses. Unlike attempt 3, this narrows the spread, because J stays saturated at ff_hot's low IN, and the change is kept. The pulse bench was not run with it.
+
 ## Open
 
 The source of the corner spread is not located yet. The trip moves with the comparator's release and with the cell current, but neither narrows it, and the drain levels of the two paths differ by the same amount at every corner. With PIN near IN (attempt 1) the rotation difference went away and a negative offset that grows with the corner's speed was left, which points at the charge that the cells' drain nodes carry from one level to the next at each rotation.
