@@ -220,9 +220,10 @@ fix is not in the circuit yet, the table says so and the case stands in
      - Both cells read out at one drain level: three equal common gates (tracking,
        newest, previous) with one gate, the memory's drain on their sources in every
        phase, drawn and extracted in ``sweeps/revision/`` but not in the channel, where
-       it misses model_agreement and trim_code_spread. On it the core bench, which holds
-       X at the comparator's own reset level, reads -0.17, -0.75 and -1.27% at tt,
-       ss_cold and ff_hot, and the threshold at 0.4 V is 2.1 and 3.9 mV.
+       it missed model_agreement and trim_code_spread with its first layout. On it the
+       core bench, which holds X at the comparator's own reset level, reads -0.17,
+       -0.72 and -1.44% at tt, ss_cold and ff_hot, and the threshold at 0.4 V is 2.1
+       and 3.7 mV.
      - ``path_gain_difference`` (core bench), ``make revision``, the threshold budget.
    * - T2
      - The path gain difference has a sigma of 1.51% over 8 seeds, and +3 sigma holds
@@ -247,10 +248,11 @@ fix is not in the circuit yet, the table says so and the case stands in
      - Serious
      - One readout level, so the rotation moves almost no charge, and the baseline cell
        current from IBIAS alone. The drawn one-level revision gives trip codes of
-       15.5, 22.5 and 19.5 (a 7-code spread against 15), but its rotation difference
-       of 3 to 7 LSB sets calibration, so the channel trims it to 18, 26 and 23. The
-       rotation difference moves with the edges of phase_gen (note on the rotation
-       difference). Cascoding the flip and replica outputs on the present core alone
+       15.5, 20.5 and 17.5 (a 5-code spread against 15) with rotation differences of
+       3, 2 and 0 LSB once cell B's clock lines mirror cell A's. With its first layout
+       the channel trimmed it to 18, 26 and 23. The rotation difference moves with the
+       edges of phase_gen (note on the rotation difference). The baseline cell current
+       from IBIAS alone is in the note on the trim code on the revised core. Cascoding the flip and replica outputs on the present core alone
        narrowed the trip bench's spread from 15 to 12 codes and was not kept.
      - ``trim_code_nominal``, ``trim_code_spread``, the trip bench at every corner.
    * - T8

@@ -54,7 +54,8 @@ xbg PS TRK ROT VSS VSS VDD VDD BG sky130_fd_sc_hd__and3_1
 xbgb BG VSS VSS VDD VDD BG_B sky130_fd_sc_hd__inv_1
 xain TRK BSEL VSS VSS VDD VDD AIN sky130_fd_sc_hd__and2_1
 xbin TRK ASEL VSS VSS VDD VDD BIN sky130_fd_sc_hd__and2_1
-xdum T0 T1 VSS VSS VDD VDD DUM sky130_fd_sc_hd__nand2_1
+* In reset neither cell tracks, so the dummy holds IN until the rotator runs.
+xdum T0 T1 RST_N VSS VSS VDD VDD DUM sky130_fd_sc_hd__nand3_1
 xax XW BNEW VSS VSS VDD VDD AX_B sky130_fd_sc_hd__nand2_1
 xaxb AX_B VSS VSS VDD VDD AX sky130_fd_sc_hd__inv_1
 xbx2 XW ROT VSS VSS VDD VDD BX_B sky130_fd_sc_hd__nand2_1

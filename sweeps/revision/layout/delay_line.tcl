@@ -158,7 +158,8 @@ proc ring {x1 y1 x2 y2} {
 # axis: GA above and GB below, each between two VSS shields, IN on the axis,
 # then TA and TB, and the input dummy's TD and GD outermost on both sides.
 # Cell A's switches stand over the channel's right end and cell B's hang
-# under it, with the three common gates on the axis between them.
+# under it, with the three common gates on the axis between them. The clock
+# lines' bundle crosses the channel between the sampling switches and xct.
 set top 55.0
 set axis 27.5
 set names {GD1 TD1 TA S1 GA S2 IN S3 GB S4 TB TD2 GD2}
@@ -175,13 +176,17 @@ set spine(left) -0.4
 set bottom -0.8
 set memory_edge 0.15
 set sample_x 40.5
-set bundle_x 47.8
-set gate_x {56.5 65.1 73.7}
-lassign $gate_x ct_x cn_x cp_x
-set ib_x 78.4
-set td_x 79.3
+set lane_pitch 1.4
+set lane_left 47.4
+set lane_right [expr {$lane_left + 12 * $lane_pitch}]   ;# eleven lines, DUM two pitches clear of AG and BG
+set ct_x [expr {$lane_right + 4.1}]   ;# xct's ring 0.5 um clear of the bundle
+set cn_x [expr {$ct_x + 8.6}]
+set cp_x [expr {$cn_x + 8.6}]
+set gate_x [list $ct_x $cn_x $cp_x]
+set ib_x [expr {$cp_x + 4.7}]
+set td_x [expr {$cp_x + 5.6}]
 set shelf_left 38.8
-set shelf_right 77.3
+set shelf_right [expr {$cp_x + 3.6}]
 
 # MEMORY ARRAY
 # Four units of each memory device in common centroid, DABBAD over DBAABD,
@@ -358,7 +363,7 @@ foreach x $gate_x {
 lappend span(IN) [expr {$ct_x + 2.37}]
 
 # PIN steps up by two tracks to pass over xcp, clear of X on the axis.
-set right_edge 88.3
+set right_edge [expr {$cp_x + 14.6}]
 set pin_y [expr {$axis + 1.8}]
 set x [expr {$cn_x + 2.37}]
 vwire metal3 $x $axis $pin_y 0.5
@@ -372,7 +377,7 @@ foreach sign {1 -1} {
     rect metal1 [expr {$ct_x - 2.995}] [expr {$axis + $sign * 2.66}] \
         [expr {$ib_x + 0.15}] [expr {$axis + $sign * 2.89}]
 }
-set nc_x 80.6
+set nc_x [expr {$cp_x + 6.9}]
 device xnc nfet_01v8_lvt 5 0.5 $nc_x [lift 5] 0
 lassign [tap xnc left far] x y
 rect metal1 [expr {$ib_x - 0.15}] [expr {$y - 0.14}] $x [expr {$y + 0.14}]
@@ -385,7 +390,7 @@ vwire metal2 $ib_x $bottom 1.5 0.32
 box values 0 0 0 0
 set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l 50 m 1 nx 1 guard 1 full_metal 1 viagb 100]
-set resx 86.2
+set resx [expr {$cp_x + 12.5}]
 set resy 27.645
 getcell $resistor child 0 0 parent [um $resx] [um $resy]
 lassign [tap xnc right far] x y
@@ -408,66 +413,60 @@ vwire metal4 $bottom_plate $capy [expr {$top + 0.3}] 0.4
 stack $bottom_plate [expr {$top + 0.3}]
 
 # CLOCK LINES
-# Cell B's gates face the bottom edge and drop straight to it on metal2.
-# Cell A's gates face up, to metal3 lines over their row, which a bundle of
-# metal4 lines brings down to the bottom edge between the sampling switches
-# and the common gates, clear of GA and GB.
-array set band {AG 39.3 AG_B 40.1 DUM 40.9 AIN 39.3 AP 40.1 AX 40.9}
+# Every clock line comes down to the bottom edge in one metal4 bundle between
+# the sampling switches and xct, with DUM in the middle and B's half the mirror
+# image of A's. A's gates reach metal3 bands over their row and B's gates bands
+# under theirs, mirrored about the channel axis.
+# Every band spans the whole bundle and every line runs its full height, so
+# each line crosses the same bands, tracks and shelves as its counterpart. B's
+# lines therefore run on past their own bands, unconnected, to the top.
 set index 0
-foreach line {AG AG_B DUM AIN AP AX} {
-    set bundle($line) [expr {$bundle_x + 0.8 * $index}]
+foreach line {AX AP AIN AG_B AG} {
+    set partner [string map {A B} $line]
+    set lane($line) [expr {$lane_left + $index * $lane_pitch}]
+    set lane($partner) [expr {$lane_right - $index * $lane_pitch}]
     incr index
 }
+set lane(DUM) [expr {($lane_left + $lane_right) / 2.0}]
 
-proc upline {line pad} {
-    global band clockspan
-    lassign $pad x y
-    via1 $x $y
-    vwire metal2 $x $y $band($line) 0.32
-    via2 $x $band($line)
-    lappend clockspan($line) $x
+# Band heights over A's row. B's bands are mirrored about the channel axis.
+# AIN and AX reach past xcp, under the capacitor, so their bands stay low.
+array set height {IN 39.3 X 40.5 G 42.5 P 44.5 G_B 46.5 DUM 48.5}
+set lane_top [expr {$height(DUM) + 0.2}]
+
+proc clockline {line side pads} {
+    global height lane lane_left lane_right axis
+    set y $height([expr {$line eq "DUM" ? "DUM" : [string range $line 1 end]}])
+    if {$side eq "B"} {
+        set y [expr {2 * $axis - $y}]
+    }
+    set xs [list $lane_left $lane_right]
+    foreach pad $pads {
+        lassign $pad x y1
+        via1 $x $y1
+        vwire metal2 $x $y1 $y 0.32
+        via2 $x $y
+        lappend xs $x
+    }
+    via3 $lane($line) $y
+    set xs [lsort -real $xs]
+    hwire metal3 $y [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] 0.5
 }
 
-proc downline {pad y} {
-    lassign $pad x y1
-    via1 $x $y1
-    vwire metal2 $x $y $y1 0.32
-    return $x
+foreach side {A B} {
+    set n [string tolower $side]
+    clockline ${side}G_B $side [list [gate xd$n]]
+    clockline ${side}G $side [list [gate xg$n]]
+    clockline ${side}IN $side [list [gatebar xi${n}2 xi${n}1] [gate xs$n]]
+    clockline ${side}P $side [list [gatebar xn${n}1 xn${n}2]]
+    clockline ${side}X $side [list [gatebar xx${n}1 xx${n}2]]
 }
-
-upline AG_B [gate xda]
-upline AG [gate xga]
-upline DUM [gate xsd]
-upline AIN [gatebar xia2 xia1]
-upline AP [gatebar xna1 xna2]
-upline AX [gatebar xxa1 xxa2]
-upline AIN [gate xsa]
-foreach line {AG AG_B DUM AIN AP AX} {
-    set x $bundle($line)
-    vwire metal4 $x $bottom $band($line) 0.4
-    via3 $x $band($line)
-    lappend clockspan($line) $x
-    set xs [lsort -real $clockspan($line)]
-    hwire metal3 $band($line) [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] 0.5
-    set pin($line) $x
+clockline DUM A [list [gate xsd]]
+clockline DUM B [list [gate xgd]]
+foreach line [array names lane] {
+    vwire metal4 $lane($line) $bottom $lane_top 0.3
+    set pin($line) $lane($line)
 }
-
-set pin(BG_B) [downline [gate xdb] $bottom]
-set pin(BG) [downline [gate xgb] $bottom]
-set pin(BIN) [downline [gatebar xib2 xib1] $bottom]
-set pin(BP) [downline [gatebar xnb1 xnb2] $bottom]
-set pin(BX) [downline [gatebar xxb1 xxb2] $bottom]
-
-# xgd joins DUM in the bundle and xsb joins BIN, on metal3 near the edge.
-set jumper 1.5
-set x [downline [gate xgd] $jumper]
-via2 $x $jumper
-via3 $bundle(DUM) $jumper
-hwire metal3 $jumper [expr {$x - 0.25}] [expr {$bundle(DUM) + 0.25}] 0.5
-set x [downline [gate xsb] $jumper]
-via2 $x $jumper
-via2 $pin(BIN) $jumper
-hwire metal3 $jumper [expr {$pin(BIN) - 0.25}] [expr {$x + 0.25}] 0.5
 
 # Ports that no device of this revision uses.
 set index 0
@@ -497,7 +496,7 @@ terminal X metal3 [expr {$right_edge - 0.2}] $axis 5
 terminal PIN metal3 [expr {$right_edge - 0.2}] $pin_y 6
 set index 7
 foreach name {AG AG_B BG BG_B AIN BIN AX AX_B BX BX_B AP AP_B BP BP_B DUM} {
-    if {[info exists bundle($name)]} {
+    if {[info exists lane($name)]} {
         terminal $name metal4 $pin($name) -0.6 $index
     } else {
         terminal $name metal2 $pin($name) -0.6 $index

@@ -61,7 +61,7 @@ The core bench holds X at the comparator's own reset level (0.879, 0.903 and 0.8
 
 ### Core revised around one readout level
 
-The decision threshold at 0.4 V, referred to the input, is 5.6 mV at tt and 6.9 mV at ss_cold on the drawn core, most of it the path gain difference times the amplitude, and one rotation adds 2.9 mV more at tt (`doc/threshold-budget.md`). A revision holds each cell's drain at one level in every phase, through three equal common gates, and keeps the newest-sample mirror on X in every phase. Its delay line and path mirrors are drawn in `sweeps/revision/layout/` and pass their own sign-off, and `make revision` (extracted, 2026-12-23) gives a gain difference of -0.17, -0.75 and -1.27% at tt, ss_cold and ff_hot, a noise of 0.21, 0.16 and 0.30 mV and a threshold at 0.4 V of 2.1 mV (tt) and 3.9 mV (ss_cold). It is not in the channel, because runs of the channel with it miss two rows that the drawn core meets: the model's agreement at tt (1.06% against 0.5%) and the trim code of one mismatch sample (31 against 3 to 29). Its rotation difference of 3 to 7 LSB moves with edges of tens of picoseconds in phase_gen, and calibration follows the worse rotation (`doc/one-readout-level.md`, `doc/failures/rotation-timing.md`). Every channel figure in this README is from the drawn core.
+The decision threshold at 0.4 V, referred to the input, is 5.6 mV at tt and 6.9 mV at ss_cold on the drawn core, most of it the path gain difference times the amplitude, and one rotation adds 2.9 mV more at tt (`doc/threshold-budget.md`). A revision holds each cell's drain at one level in every phase, through three equal common gates, and keeps the newest-sample mirror on X in every phase. Its delay line and path mirrors are drawn in `sweeps/revision/layout/` and pass their own sign-off, and `make revision` (extracted, 2026-12-24) gives a gain difference of -0.17, -0.72 and -1.44% at tt, ss_cold and ff_hot, trip codes of 15.5, 20.5 and 17.5 with rotation differences of 3, 2 and 0 LSB, a noise of 0.21, 0.16 and 0.30 mV and a threshold at 0.4 V of 2.1 mV (tt) and 3.7 mV (ss_cold). It is not in the channel, because runs of the channel with its first delay line layout missed two rows that the drawn core meets: the model's agreement at tt (1.06% against 0.5%) and the trim code of one mismatch sample (31 against 3 to 29). The rotation difference behind the second moves with edges of tens of picoseconds in phase_gen and with the clock lines' wire, and the balanced clock bundle of the present revision layout brought it from 6, 3 and 7 to 3, 2 and 0 LSB on the trip bench (`doc/one-readout-level.md`, `doc/trim-code-revision.md`). Every channel figure in this README is from the drawn core.
 
 The voltage path holds a 0.4 V peak that falls on a sampling instant 4.4, 3.7 and 3.9 mV low at tt, ss_cold and ff_hot (`make voltage-path`, extracted sample_hold, 2026-12-23), against 0.2 to 1.5 mV at 0.15 V. The hold sample at 1.1 V with VI driven as in the channel and the charge that the kept capacitor shares with the buffer input at select are most of it. The threshold budget gives each stage.
 

@@ -15,29 +15,29 @@ The revision is in `sweeps/revision/`: the schematics, the layout scripts (`swee
 - path_mirrors keeps the cascoded lvt mirror (w=12 l=1 a side) and its cascode bias, with PIN as the mirror's own diode node. The common gate and its bias moved into the delay line.
 - A PMOS on each bit of the level DAC holds an off bit's drain at VDD, so a code step leaves IB alone (note on the DAC's off bits).
 
-The delay line's layout (common centroid for the memory units, a mirrored channel for GA and GB, the three common gates alike) is described in the note on the delay line's layout. The routes between the drawn blocks would add about 20 fF to X and 10 fF to PIN (about 150 and 80 um of metal3 at 0.13 fF/um, from the pin positions). The revision's channel runs below carry no such loads, because the top cell is the channel's own, and one run with them is given separately.
+The delay line's layout (common centroid for the memory units, a mirrored channel for GA and GB, the three common gates alike, and one clock bundle in which cell B's lines mirror cell A's) is described in the note on the delay line's layout. The routes between the drawn blocks would add about 20 fF to X and 10 fF to PIN (about 150 and 80 um of metal3 at 0.13 fF/um, from the pin positions). The revision's channel runs below carry no such loads, because the top cell is the channel's own, and one run with them is given separately.
 
 ## Results
 
-Extracted revision (delay_line and path_mirrors drawn), `make revision` on 2026-12-23, against the present core on the same benches (clean-clone CI of 2026-12-23):
+Extracted revision (delay_line and path_mirrors drawn), `make revision` on 2026-12-24, against the present core on the same benches (clean-clone CI of 2026-12-23):
 
 | Figure | Present, tt | ss_cold | ff_hot | Revision, tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Gain difference at 22, 45, 55 uA (%) | -0.74, -0.87, -1.04 | -0.86, -1.19, -1.56 | -2.20, -1.28, -1.33 | -0.09, -0.12, -0.17 | -0.21, -0.59, -0.75 | -1.27, -0.21, -0.05 |
-| Slope from 45 to 55 uA (%) | -1.70 | -3.03 | -1.55 | -0.35 | -1.38 | +0.56 |
-| Ramp error (%) | -12.2 | -12.2 | -22.1 | -5.9 | -5.6 | -14.3 |
-| Trip code at code 16 (rotation difference, LSB) | 11.5 (6) | 18.5 (1) | 3.5 (7) | 15.5 (6) | 22.5 (3) | 19.5 (7) |
-| Cells alone, newest less previous at 5, 45, 55 uA (nA) | | | | 22, -93, -123 | 3, -106, -135 | 43, -90, -123 |
+| Gain difference at 22, 45, 55 uA (%) | -0.74, -0.87, -1.04 | -0.86, -1.19, -1.56 | -2.20, -1.28, -1.33 | -0.08, -0.12, -0.17 | -0.08, -0.55, -0.72 | -1.44, -0.27, -0.11 |
+| Slope from 45 to 55 uA (%) | -1.70 | -3.03 | -1.55 | -0.36 | -1.40 | +0.55 |
+| Ramp error (%) | -12.2 | -12.2 | -22.1 | -5.9 | -4.5 | -15.4 |
+| Trip code at code 16 (rotation difference, LSB) | 11.5 (6) | 18.5 (1) | 3.5 (7) | 15.5 (3) | 20.5 (2) | 17.5 (0) |
+| Cells alone, newest less previous at 5, 45, 55 uA (nA) | | | | 24, -93, -123 | -8, -106, -136 | 52, -90, -122 |
 | Newest-sample mirror gain error, 5 to 45 uA (%) | -0.12 | -0.57 | -0.09 | -0.07 | -0.30 | -0.06 |
 | Newest-sample mirror offset at 5 uA (nA) | | | | -175 | -3 | -152 |
 | Noise per decision (mV, estimate) | 0.33 | 0.26 | 0.43 | 0.21 | 0.16 | 0.30 |
 | Memory gm over Gm on the baseline (noise bench) | 1.55 | 1.49 | 2.17 | 1.55 | 1.49 | 2.17 |
 
-Both blocks pass their sign-off (`signoff run sweeps/revision/delay_line.toml` and `sweeps/revision/path_mirrors.toml`): zero DRC errors, an LVS match, and the noise row (0.21, 0.16 and 0.30 mV) and the mirror row (-0.07, -0.30 and -0.06%) met.
+Both blocks pass their sign-off (`signoff run sweeps/revision/delay_line.toml` and `sweeps/revision/path_mirrors.toml`): zero DRC errors, an LVS match, and the noise row and the mirror row met.
 
-The gain difference meets 0.5% at tt and misses at ss_cold (-0.75% at 55 uA) and ff_hot (-1.27% at 22 uA). The noise meets the stretch row of 0.35 mV at every corner. The memory's gm ratio is that of the units, which did not change.
+The gain difference meets 0.5% at tt and misses at ss_cold (-0.72% at 55 uA) and ff_hot (-1.44% at 22 uA). The trip codes spread over 5 codes against 15, and the rotations differ by 0 to 3 LSB. With the delay line's first layout, whose cell A clock lines carried more wire than cell B's, the rotation difference was 6, 3 and 7 LSB (note on the clock wiring of the two cells). The noise meets the stretch row of 0.35 mV at every corner. The memory's gm ratio is that of the units, which did not change.
 
-Channel runs of the same circuits with the X and PIN wire loads in the top cell (`signoff sim` of the pulse bench at three corners, of the model bench at tt and of the ripple bench with 8 samples at tt, from a configuration with the revision's cells in place of the channel's, 2026-12-23):
+Channel runs with the delay line's first layout and the X and PIN wire loads in the top cell (`signoff sim` of the pulse bench at three corners, of the model bench at tt and of the ripple bench with 8 samples at tt, from a configuration with the revision's cells in place of the channel's, 2026-12-23):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -48,15 +48,15 @@ Channel runs of the same circuits with the X and PIN wire loads in the top cell 
 | Trim codes over 8 mismatch samples | 23, 10, 26, 26, 31, 17, 13, 18 | | |
 | False flags over 8 mismatch samples | 0 in every sample | | |
 
-`make revision-channel` gives the same runs without the wire loads. Its figures are in `build/sweeps/revision_channel.log`.
+`make revision-channel` runs the pulse and model benches on the present layout without the wire loads.
 
 ## Why it is not in the channel
 
+The channel runs above, with the delay line's first layout, miss two rows that the present core meets:
 - model_agreement: the model, with parameters from the revision's block runs, keeps other samples than the transistors. At 0.25 V it holds the peak 4.05 mV low against 1.40 mV, 1.06% of the peak against 0.5%. The present core meets this row at 0.471%.
-- trim_code_spread: one of the 8 mismatch samples saturates at code 31 (limit 3 to 29). The nominal code at tt rose from 15 to 18, and calibration must clear the worse rotation, whose difference is 4 to 7 LSB.
-- trim_code_nominal stays missed (18, 26 and 23 against 15 to 21; 15, 22 and 11 today).
+- trim_code_spread: one of the 8 mismatch samples saturates at code 31 (limit 3 to 29). The nominal code at tt rose from 15 to 18, and calibration must clear the worse rotation, whose difference was 4 to 7 LSB with that layout.
 
-The rotation difference moves with edges of a few tens of picoseconds in phase_gen, and the runs that showed it are in the note on the rotation difference. Until the edges of cells A and B are matched, or the core is made insensitive to their order, the revision's trim codes follow the worse rotation.
+trim_code_nominal stays missed there (18, 26 and 23 against 15 to 21, and 15, 22 and 11 on the present core). The rotation difference moves with edges of a few tens of picoseconds in phase_gen and with the clock lines' wire (notes on the rotation difference and on the clock wiring of the two cells). With the balanced clock bundle the trip bench reads 0 to 3 LSB, and the channel runs are to be repeated on it before the revision can replace the present core.
 
 A second cause that we have not measured may raise the threshold in the channel and not on the core bench. In the comparator's reset, X now carries the difference between the newest cell and the dummy's sample half a period later, which grows with the input's slope, and the comparator's auto-zero stores it. The core bench holds X with a source and the trip bench has no slope, so neither sees it.
 

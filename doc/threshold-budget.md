@@ -16,16 +16,16 @@ The cell current against the input (model bench's front-end run, `signoff sim sw
 | Settling, before | ramp error of -12.2% at both corners scales the terms above by 1/(1 - 0.122) | 0.36 | 0.69 | 0.36 | 0.84 |
 | Sum in the better rotation, before | | 2.93 | 5.64 | 2.95 | 6.91 |
 | Rotation difference, before | trip bench, 6 LSB at tt, 1 LSB at ss_cold, added in one rotation | 2.92 | 2.92 | 0.43 | 0.43 |
-| Path gain difference times amplitude, after | core bench on the revision (-0.09, -0.12% at tt, -0.21, -0.59% at ss_cold) | 0.14 | 0.48 | 0.32 | 2.37 |
-| Settling, after | ramp error of -5.9% (tt) and -5.6% (ss_cold) | 0.10 | 0.12 | 0.10 | 0.22 |
-| Sum in the better rotation, after | | 1.70 | 2.06 | 1.72 | 3.89 |
-| Rotation difference, after | trip bench on the revision, 6 LSB at tt, 3 LSB at ss_cold | 2.94 | 2.94 | 1.29 | 1.29 |
+| Path gain difference times amplitude, after | core bench on the revision (-0.08, -0.12% at tt, -0.08, -0.55% at ss_cold) | 0.12 | 0.47 | 0.13 | 2.21 |
+| Settling, after | ramp error of -5.9% (tt) and -4.5% (ss_cold) | 0.10 | 0.12 | 0.07 | 0.17 |
+| Sum in the better rotation, after | | 1.68 | 2.05 | 1.50 | 3.68 |
+| Rotation difference, after | trip bench on the revision, 3 LSB at tt, 2 LSB at ss_cold | 1.47 | 1.47 | 0.86 | 0.86 |
 
 The runs behind the table, all on 2026-12-23:
 - Before: `signoff sim signoff/ninlatch.toml core --corner C` (extracted core, results in `build/sweeps/core_landed_C`), and the trip bench `signoff sim signoff/ninlatch.toml trip` at tt (rotation 6 LSB). The ss_cold rotation difference (1 LSB, extracted) is the one in the note on the trim code over the corners.
 - After: `make revision` (extracted revision, results in `build/sweeps/revision`).
 
-Before the revision the 0.4 V threshold is 5.6 mV at tt and 6.9 mV at ss_cold in the better rotation, most of it the path gain difference. The rotation difference adds 2.9 mV at tt in the other rotation, which the phase sweep over both rotations shows as the early captures of the 0.15 V pulse at phases 8 to 11 at tt and ff_hot. The drawn revision takes the threshold at 0.4 V to 2.1 mV at tt and 3.9 mV at ss_cold in the better rotation, so the path gain difference no longer dominates at tt. At ss_cold the cells and the mirror still lose 0.59% at 45 uA (the mirror 0.30% of it, mirror bench). The rotation difference is now the larger term at tt: its 6 LSB put the threshold in the other rotation at 5.0 mV. The revision is not in the channel yet (note on one readout level).
+Before the revision the 0.4 V threshold is 5.6 mV at tt and 6.9 mV at ss_cold in the better rotation, most of it the path gain difference. The rotation difference adds 2.9 mV at tt in the other rotation, which the phase sweep over both rotations shows as the early captures of the 0.15 V pulse at phases 8 to 11 at tt and ff_hot. The drawn revision takes the threshold at 0.4 V to 2.1 mV at tt and 3.7 mV at ss_cold in the better rotation, and 3.5 and 4.5 mV in the other, so the path gain difference no longer dominates at tt. At ss_cold the cells and the mirror still lose 0.55% at 45 uA (the mirror 0.30% of it, mirror bench), which keeps the threshold above the 3.5 mV target there. The revision is not in the channel yet (note on one readout level).
 
 ## Voltage path at the peak's own phase
 

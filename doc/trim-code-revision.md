@@ -90,3 +90,5 @@ Two more figures come from the operating point and a transient of gm_stage with 
 - The step currents of the revised path mirrors. Built from equal units they move every corner up by 6 codes and keep the spread at 3 codes, so the pedestal would go back to 7 units.
 - The drawn core's rotation difference of 7 LSB at tt and ff_hot with the new gm_stage, and its pulse, ripple and model benches, which were not run.
 - The front end's larger lag at the baseline in the model's parameters.
+- The phase generator of `sweeps/trim/` costs gain difference on the core bench. With it, the schematic delay line and the extracted path mirrors read -0.71, -0.37 and -0.35% at 22, 45 and 55 uA at tt, with a ramp error of -9.8% (`signoff sim` of the core bench at tt, 2026-12-23). The channel's phase generator gives -0.09, -0.12 and -0.17% and -5.9% on the drawn delay line (`make revision`), which the note on the delay line's layout shows within 0.03% of its schematic. Holding AP and BP one delay gate past the rotation puts the outgoing newest cell on two common gates at once. With the drawn delay line the same circuit read -1.09% at 22 uA, and trip codes of 22.5, 23.5 and 28.5 with rotation differences of 6, 10 and 8 LSB, because cell A's clock lines carry more wire than cell B's.
+- With this phase generator neither cell tracks while RST_N is low, so the core bench's ideal input current had no sink in reset and its run stopped. DUM is now also held high in reset (a nand3 in place of the nand2), so the dummy holds IN until the rotator runs. The trip figures above were taken before that change.
