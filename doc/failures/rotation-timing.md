@@ -1,6 +1,6 @@
 # Rotation difference and the edges of the phase generator
 
-On the drawn one-level core the two rotations trip 4 to 7 LSB apart (trip bench, extracted), and calibration has to clear the worse one. The difference moves with changes of a few tens of picoseconds in phase_gen, as four runs of the trip bench on the extracted one-level core showed on 2026-12-23 (`signoff sim` of the trip bench, with phase_gen replaced in a scratch configuration):
+On the drawn one-level core with the delay line's first layout, the two rotations tripped 4 to 7 LSB apart (trip bench, extracted), and calibration has to clear the worse one. The difference moves with changes of a few tens of picoseconds in phase_gen, as four runs of the trip bench on the extracted one-level core showed on 2026-12-23 (`signoff sim` of the trip bench, with phase_gen replaced in a scratch configuration):
 
 | phase_gen | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -15,4 +15,4 @@ A run of phase_gen alone with the drawn delay line's extracted clock loads (ngsp
 
 Cause: the rotation moves three path switches and a sampling switch within about 1 ns of the clock edge, and the charge each move leaves on PIN and on the cells' drains depends on the order of the edges, which differ between the rotations. Re-timing AP and BP with equal flip-flops removed the Q and Q_N difference but not the wire difference, and put the newest path on before the tracking path was off.
 
-Fix: not found. The edges of A and B must be matched in wire and logic, and the core made insensitive to their order before the comparator is released, for example by keeping a cell on PIN through the rotation. Each variant above was taken back, and the rotation difference stays in `signoff/pending`.
+Fix: each variant above was taken back. The wire was matched next: with cell B's clock lines the mirror image of cell A's in one bundle, the channel's phase_gen gives 3, 2 and 0 LSB (`make revision`, note on the clock wiring of the two cells). The logic is matched in the phase generator of `sweeps/trim/` (note on the trim code on the revised core). The rotation difference stays in `signoff/pending` until both are in the channel.
