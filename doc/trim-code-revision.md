@@ -2,7 +2,7 @@
 
 The trim code follows the net current into X on the baseline, read in the DAC's LSB. On the core revised around one readout level (schematic, `sweeps/revision/`) that current had three parts that did not scale with the LSB: the charge steps of the rotation, still settling when the comparator leaves its reset, a baseline cell current that ran from 5 to 12 uA over the corners, and the mismatch of the two step currents in path_mirrors. We took the baseline cell current from IBIAS in gm_stage, changed the phase generator so that no cell drain or common-gate source floats at the rotation, and raised the DAC's pedestal by three units. The nominal trim code on the revised core then lies near 16.5 to 19.5 and the rotations differ by at most 1 LSB.
 
-The drawn core in the channel needs the opposite switch order at the rotation, since its IN, PIN and X sit at different levels and an overlap shorts them. So the phase generator and the pedestal of the revised core are kept in `sweeps/trim/` with their configuration `sweeps/trim/trim.toml`, and only gm_stage changes in `cells/`. With it the drawn core's trip codes spread over 5 codes instead of 13.
+The drawn core in the channel needs the opposite switch order at the rotation, since its IN, PIN and X sit at different levels and an overlap shorts them. So the phase generator, the pedestal and the gm_stage of the revised core are kept in `sweeps/trim/` with their configuration `sweeps/trim/trim.toml`. The gm_stage alone spreads the drawn core's trip codes over 5 codes instead of 13, but in the channel it takes one mismatch sample out of the trim code's range (see Drawn core), so the channel keeps its own.
 
 ## Results on the revised core
 
@@ -56,6 +56,8 @@ Trip bench on the drawn core, extracted, `signoff sim signoff/ninlatch.toml trip
 
 46.5 means that no level of the ramp was quiet. The second row is what `cells/` now holds. Its codes would put the pulse bench's trim code near 16.5, 20.5 and 15.5, against 15, 22 and 11 in the pending list, and the rotation difference grows from 5 to 7 LSB at tt and ff_hot. The last two rows are in the note on the shared phase generator.
 
+With this gm_stage and nothing else changed, the pulse bench at three corners, the model bench at tt and the ripple bench with 8 mismatch samples at tt on the channel with only this gm_stage changed (`signoff sim signoff/ninlatch.toml`, extracted core, 2026-12-24) the channel trimmed to 18, 26 and 17 at tt, ss_cold and ff_hot (15, 22 and 11 before), held the three pulses within 1.62, 1.38 and 7.87 mV at tt, 4.30, 3.85 and 8.19 mV at ss_cold and 1.52, 1.11 and 6.22 mV at ff_hot, and kept model_agreement at 0.471%. Over the 8 mismatch samples it trimmed to 19, 21, 12, 15, 26, 2, 14 and 18 with no false flag, and a final code of 2 is outside 3 to 29, a row that the channel meets today (5 to 23). So the gm_stage was taken back out of `cells/`.
+
 ## Attempts
 
 The attempts on the rotation and on the comparator's release are in their failure notes. The cell bias was also varied. Those runs used the trip deck with its test ramp shortened to 30 levels from +12 LSB, in ngspice on the netlist of the trip command above with one cell swapped (schematic). On the unchanged revision that deck read 12.5 (rotation 4) at tt against 13.5 (5) for the full ramp, so its codes carry about one code of uncertainty.
@@ -88,7 +90,7 @@ Two more figures come from the operating point and a transient of gm_stage with 
 
 - The revised core needs its own phase generator and pedestal, which `sweeps/trim/trim.toml` adds to the revision's configuration. They join the channel with the drawn revised core.
 - The step currents of the revised path mirrors. Built from equal units they move every corner up by 6 codes and keep the spread at 3 codes, so the pedestal would go back to 7 units.
-- The drawn core's rotation difference of 7 LSB at tt and ff_hot with the new gm_stage, and its pulse, ripple and model benches, which were not run.
+- The drawn core's rotation difference of 7 LSB at tt and ff_hot with the new gm_stage, and the mismatch sample that it trims to 2.
 - The front end's larger lag at the baseline in the model's parameters.
 - The phase generator of `sweeps/trim/` costs gain difference on the core bench. With it, the schematic delay line and the extracted path mirrors read -0.71, -0.37 and -0.35% at 22, 45 and 55 uA at tt, with a ramp error of -9.8% (`signoff sim` of the core bench at tt, 2026-12-23). The channel's phase generator gives -0.09, -0.12 and -0.17% and -5.9% on the drawn delay line (`make revision`), which the note on the delay line's layout shows within 0.03% of its schematic. Holding AP and BP one delay gate past the rotation puts the outgoing newest cell on two common gates at once. With the drawn delay line the same circuit read -1.09% at 22 uA, and trip codes of 22.5, 23.5 and 28.5 with rotation differences of 6, 10 and 8 LSB, because cell A's clock lines carry more wire than cell B's.
 - With this phase generator neither cell tracks while RST_N is low, so the core bench's ideal input current had no sink in reset and its run stopped. DUM is now also held high in reset (a nand3 in place of the nand2), so the dummy holds IN until the rotator runs. The trip figures above were taken before that change.

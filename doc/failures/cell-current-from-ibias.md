@@ -13,4 +13,4 @@ The baseline cell current runs from 5.3 uA (ss_cold) to 10.8 uA (ff_hot), becaus
 
 On the core revised around one readout level the same aim was met in gm_stage: cascodes on the flip output and the replica's output on one gate, J copies that stay saturated, and the cell bias xb3 equal to its diode. The baseline cell current follows IBIAS within 6% of the LSB over the corners, and the rotation's charge steps, the other part of the spread, were removed in the revised core's phase generator. The figures are in the note on the trim code on the revised core, and the J sink's triode region at ff_hot, which had set most of the 12 uA there, in the note on the J sink.
 
-The same gm_stage on the drawn core (extracted, drawn phase_gen, pedestal of 10 units, `signoff sim signoff/ninlatch.toml trip`) reads 14.5, 18.5 and 13.5 at tt, ss_cold and ff_hot, a spread of 5 codes, and is kept.
+The same gm_stage on the drawn core (extracted, drawn phase_gen, pedestal of 10 units, `signoff sim signoff/ninlatch.toml trip`) reads 14.5, 18.5 and 13.5 at tt, ss_cold and ff_hot, a spread of 5 codes. In the channel it trimmed to 18, 26 and 17 and one of 8 mismatch samples to 2, outside 3 to 29, so it was not kept there and stands in `sweeps/trim/gm_stage.spice` for the revised core (note on the trim code on the revised core).

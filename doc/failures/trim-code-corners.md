@@ -75,7 +75,7 @@ gm_stage now puts the flip output and the replica's output under equal cascodes 
 | previous gm_stage, pedestal of 13 units | 13.5 (5) | 21.5 (1) | 8.5 (5) | 13 |
 | this gm_stage, pedestal of 10 units | 14.5 (7) | 18.5 (1) | 13.5 (7) | 5 |
 
-`signoff sim signoff/ninlatch.toml trip --corner tt,ss_cold,ff_hot -j 2`, rotation difference in LSB in parentheses. Unlike attempt 3, this narrows the spread, because J stays saturated at ff_hot's low IN, and the change is kept. The pulse bench was not run with it.
+`signoff sim signoff/ninlatch.toml trip --corner tt,ss_cold,ff_hot -j 2`, rotation difference in LSB in parentheses. Unlike attempt 3, this narrows the spread, because J stays saturated at ff_hot's low IN. In the channel (pulse and ripple benches, extracted) it trimmed to 18, 26 and 17, and one of 8 mismatch samples to 2, outside 3 to 29, so it was not kept for the present core.
 
 ## Open
 
