@@ -48,15 +48,24 @@ Channel runs with the delay line's first layout and the X and PIN wire loads in 
 | Trim codes over 8 mismatch samples | 23, 10, 26, 26, 31, 17, 13, 18 | | |
 | False flags over 8 mismatch samples | 0 in every sample | | |
 
-`make revision-channel` runs the pulse and model benches on the present layout without the wire loads.
+With the balanced clock bundle, `make revision-channel` (pulse bench at three corners and model bench at tt, no wire loads in the top cell, 2026-12-24) gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim code | 17 | 25 | 21 |
+| Peak error at 0.15, 0.25, 0.4 V (mV) | 1.70, 1.41, 5.90 | 4.39, 3.98, 8.27 | 1.65, 1.04, 6.22 |
+| Average power (mW) | 0.548 | 0.406 | 0.731 |
+| Model against transistors (model_agreement) | 2.63% (model 5.65, 4.05, 4.80 mV) | | |
+
+The ripple bench was not run on this layout.
 
 ## Why it is not in the channel
 
-The channel runs above, with the delay line's first layout, miss two rows that the present core meets:
-- model_agreement: the model, with parameters from the revision's block runs, keeps other samples than the transistors. At 0.25 V it holds the peak 4.05 mV low against 1.40 mV, 1.06% of the peak against 0.5%. The present core meets this row at 0.471%.
-- trim_code_spread: one of the 8 mismatch samples saturates at code 31 (limit 3 to 29). The nominal code at tt rose from 15 to 18, and calibration must clear the worse rotation, whose difference was 4 to 7 LSB with that layout.
+The channel runs above miss rows that the present core meets:
+- model_agreement: the model, with parameters from the revision's block runs, keeps other samples than the transistors. With the first layout it holds the 0.25 V peak 4.05 mV low against 1.40 mV (1.06% of the peak), and with the balanced bundle the 0.15 V peak 5.65 mV low against 1.70 mV (2.63%), against 0.5%. The present core meets this row at 0.471%. The model's parameters do not yet carry what sets the one-level core's decisions in the channel.
+- trim_code_spread (first layout): one of the 8 mismatch samples saturates at code 31 (limit 3 to 29). The nominal code at tt rose from 15 to 18, and calibration must clear the worse rotation, whose difference was 4 to 7 LSB with that layout.
 
-trim_code_nominal stays missed there (18, 26 and 23 against 15 to 21, and 15, 22 and 11 on the present core). The rotation difference moves with edges of a few tens of picoseconds in phase_gen and with the clock lines' wire (notes on the rotation difference and on the clock wiring of the two cells). With the balanced clock bundle the trip bench reads 0 to 3 LSB, and the channel runs are to be repeated on it before the revision can replace the present core.
+trim_code_nominal stays missed (18, 26 and 23 with the first layout, 17, 25 and 21 with the balanced bundle, against 15 to 21, and 15, 22 and 11 on the present core). The rotation difference moves with edges of a few tens of picoseconds in phase_gen and with the clock lines' wire (notes on the rotation difference and on the clock wiring of the two cells). With the balanced clock bundle the trip bench reads 0 to 3 LSB, but ss_cold still trims to 25 in the channel, 2.5 codes above its trip code plus two.
 
 A second cause that we have not measured may raise the threshold in the channel and not on the core bench. In the comparator's reset, X now carries the difference between the newest cell and the dummy's sample half a period later, which grows with the input's slope, and the comparator's auto-zero stores it. The core bench holds X with a source and the trip bench has no slope, so neither sees it.
 
