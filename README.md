@@ -17,7 +17,7 @@ The peak is found in the current domain. A transconductor turns the input into a
 
 ## Results
 
-The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-23 on the commit "Build the layouts before the channel benches, sweep the phase over both rotations with a finer step after each worst phase, and record the threshold budget, the revision's runs and its failures" (two earlier clean-clone runs on the same circuits printed the same figures, apart from the core bench, which changed), whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
+The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-24 on the commit "Keep the revised core's gm_stage with its phase generator and pedestal in sweeps/trim, since one mismatch sample of the channel trims to 2 with it", which printed the same figures as the run of 2026-12-23 on "Build the layouts before the channel benches, sweep the phase over both rotations with a finer step after each worst phase, and record the threshold budget, the revision's runs and its failures" (the channel's circuits and benches did not change between them), whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The one linearity miss is a 0.348 V pulse at ss_cold whose peak falls 17 ns afte
 
 ### Run time
 
-`.ci/run` on a clean clone took 1817 s (30.3 minutes) of wall time and 9859 s of CPU on 8 cores on the commit named above (2026-12-23, otherwise idle machine, `/usr/bin/time`), 17 s over the 30 minutes that CI aims at. The core bench now runs 2.9 us (1.4 us before) to settle the baseline from reset and read four levels, and the model bench runs it at every corner as well. The channel's sign-off spent 1475 s on its rows and 302 s on its faults. Read from `ps` every 5 s, the eight ripple samples took 663 to 675 s of CPU for 8 us (83 to 84 s per simulated us), and the model bench's transistor run at tt, the pulse deck, 533 s for 6.5 us (82 s per us). The pulse runs ended before the reading started.
+`.ci/run` on a clean clone took 1622 s (27 minutes) of wall time on 8 cores on the commit named above (2026-12-24, timed from start to end of the run, with one other ngspice run at the start). Its total CPU was not measured. Read from `ps` every 5 s, the three pulse runs took 476 to 526 s of CPU for 6.5 us (73 to 81 s per simulated us), the eight ripple samples 546 to 609 s for 8 us (68 to 76 s per us), and the model bench's transistor run at tt 469 s for 6.5 us (72 s per us). The run of 2026-12-23 on the commit before took 1817 s of wall time and 9859 s of CPU (`/usr/bin/time`), with 663 to 675 s for each ripple sample. The core bench runs 2.9 us (1.4 us before) to settle the baseline from reset and read four levels, and the model bench runs it at every corner as well.
 
 Before that, `.ci/run` on clean clones took 1585 s (26 minutes) of wall time on 8 cores on the commit "Name the trip bench's LSB, the model runner and the contributors target in the README" and 1692 s (28 minutes) on the commit "Give the figures of the clean-clone CI with the wider input switch, the phase sweep with it, the offset contributors' spread over seeds, and the CI and CPU times", both on 2026-12-23 on an otherwise idle machine, within the 30 minutes that CI aims at. The second run printed the same figures to the last digit. Both ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. In the second run the channel's sign-off spent 1452 s on its rows and 202 s on its faults, and the whole CI took 9447 s of CPU (user and system time of `.ci/run` under `/usr/bin/time`). Its long runs (three pulse runs, eight ripple samples, the model bench's transistor run at tt and three hold runs) take two waves on 8 cores. The run before the KLU solver took 2017 s.
 
