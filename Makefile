@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ninlatch.toml
 CORNER ?= tt
 
-STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice tests/cases/edge_pulse.spice
+STIMULI := tests/cases/pulse_train.spice tests/cases/hold_pulse.spice tests/cases/phase_train.spice tests/cases/edge_pulse.spice tests/cases/late_pulse.spice
 
-.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase phase-fine voltage-path revision revision-channel mismatch crossings model-params contributors linearity calspread falseflags sweep-plots signoff clean
+.PHONY: all rtl model stimuli layout plots lint pytest test pulse noise logic flow phase phase-fine voltage-path revision revision-channel mismatch held-code crossings model-params contributors linearity calspread falseflags sweep-plots signoff clean
 
 all: rtl model stimuli
 
@@ -125,6 +125,20 @@ revision-channel: rtl stimuli layout $(REVISION_LAYOUTS)
 mismatch: rtl stimuli layout
 	mkdir -p build/sweeps
 	$(SIGNOFF) sim $(SWEEPS) pulse --corner tt --samples 8 -j 4 --out build/sweeps/mismatch > build/sweeps/mismatch.log 2>&1; status=$$?; cat build/sweeps/mismatch.log; exit $$status
+
+# The trim held across supply and temperature: a typical die trimmed at -40 C and
+# 1.62 V and at 27 C and 1.8 V, each code then held at 85 C (1.98 V and 1.8 V).
+held-code: rtl stimuli layout
+	mkdir -p build/sweeps
+	{ $(SIGNOFF) sim $(CONFIG) late --corner tt --at temp=-40 --at vdd=1.62 --out build/sweeps/held_trim_cold && \
+	  $(SIGNOFF) sim $(CONFIG) late --corner tt --out build/sweeps/held_trim_typical; } > build/sweeps/held_code.log 2>&1; \
+	status=$$?; cat build/sweeps/held_code.log; [ $$status = 0 ] || exit $$status; \
+	cold=$$(sed -n 's/^late tt temp=-40.0 vdd=1.62:.* code=\([0-9]*\),.*/\1/p' build/sweeps/held_code.log); \
+	typical=$$(sed -n 's/^late tt:.* code=\([0-9]*\),.*/\1/p' build/sweeps/held_code.log); \
+	[ -n "$$cold" ] && [ -n "$$typical" ] || { echo "held-code: no trim code in build/sweeps/held_code.log"; exit 1; }; \
+	{ $(SIGNOFF) sim $(SWEEPS) held_code --corner tt --at code=$$cold --at temp=85 --at vdd=1.98 --out build/sweeps/held_hot && \
+	  $(SIGNOFF) sim $(SWEEPS) held_code --corner tt --at code=$$typical --at temp=85 --out build/sweeps/held_warm; } > build/sweeps/held_runs.log 2>&1; \
+	status=$$?; cat build/sweeps/held_runs.log; exit $$status
 
 crossings: stimuli layout
 	mkdir -p build/sweeps

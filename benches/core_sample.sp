@@ -1,5 +1,6 @@
 Delay line and path mirrors: sample error of I_C at X over the input range
 .include ../cells/bias.spice
+.include ../cells/phase_gen.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

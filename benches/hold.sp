@@ -1,6 +1,8 @@
 Hold droop after one 0.4 V capture, into the 2 pF sampling stage
 .include sampling_stage.spice
 .include ../tests/cases/hold_pulse.spice
+.include ../cells/phase_gen.spice
+.include ../cells/flag_logic.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 pwl(0 0 50n {vdd})

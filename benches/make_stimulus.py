@@ -15,6 +15,8 @@ TRAINS = {
     "phase_train": [(3600.0 + 1003.125 * k, 1.0) for k in range(8)],
     # unit pulse whose peak falls on a sampling instant, scaled by the voltage-path bench
     "edge_pulse": [(1100.0, 1.0)],
+    # 0.15 V peak 1 ns before the sampling edge at 3625 ns
+    "late_pulse": [(3624.0, 0.15)],
 }
 SHIFTED = {"phase_train"}  # trains that take a delay in ns
 

@@ -16,7 +16,6 @@ import make_stimulus  # noqa: E402
 import measure  # noqa: E402
 from model.run import ModelError, compile_model, run_model  # noqa: E402
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PULSES = [(3617e-9, 0.15, "150"), (4606.25e-9, 0.25, "250"), (5615e-9, 0.4, "400")]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -56,14 +55,6 @@ def subcircuits(text):
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
 
 
-def kit_cell(name):
-    text = KIT_CELLS.read_text()
-    match = re.search(rf"^\.subckt {re.escape(name)}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise BenchError(f"kit cell {name} is not in {KIT_CELLS}")
-    return match.group(0)
-
-
 def inline(path, leaf_cells):
     """The deck with its leaf cells dropped and its other includes read in, as signoff assembles a deck."""
     lines = []
@@ -87,9 +78,12 @@ def assemble(deck, header, netlist, leaf_cells, replace=None):
         body = body.replace(old, new)
     title, _, rest = body.partition("\n")
     defined = subcircuits(Path(netlist).read_text()) | subcircuits(rest)
+    # The kit's cells come extracted in the netlist, so the bench must list every one it uses.
     used = {name.lower() for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", rest)}
-    extra = [kit_cell(name) for name in sorted(used - defined)]
-    return "\n".join([title, f".include {header}", f".include {netlist}", *extra, rest, ""])
+    missing = sorted(used - defined)
+    if missing:
+        raise BenchError(f"{deck}: the netlist lacks the kit cells {', '.join(missing)}")
+    return "\n".join([title, f".include {header}", f".include {netlist}", rest, ""])
 
 
 def run_ngspice(name, text, folder):

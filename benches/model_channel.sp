@@ -1,5 +1,7 @@
 Whole channel on the pulse bench's three pulses, written out for the model bench
 .include ../cells/ninlatch.spice
+.include ../cells/phase_gen.spice
+.include ../cells/flag_logic.spice
 .include sampling_stage.spice
 .include readout_stage.spice
 .include ../tests/cases/pulse_train.spice

@@ -4,6 +4,8 @@ Hold capacitors tracking a ramp up and down: lag and injection of the voltage sa
 .include ../cells/sample_hold.spice
 .include ../cells/readout_buffer.spice
 .include sampling_stage.spice
+.include ../cells/phase_gen.spice
+.include ../cells/flag_logic.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -46,7 +48,7 @@ xsh vdd 0 vi bufin sa sa_b sb sb_b sela sela_b selb selb_b fol fol_b sample_hold
 xbuf vdd 0 ibuf bufin vout vout readout_buffer
 xstage vdd 0 vout vdd 0 sampling_stage
 
-.save v(src) v(xsh.ca) v(vdd)
+.save v(src) v(xsh.ca) v(sa) v(vdd)
 .options method=gear chgtol=1e-13 reltol=1e-4
 .tran 0.1n 1130n 0 0.2n
 
@@ -54,16 +56,21 @@ xstage vdd 0 vout vdd 0 sampling_stage
 run
 
 * CAPACITOR A AT EQUAL LEVELS ON BOTH RAMPS
-* A opens 0.9 ns after the edges at 150 ns plus multiples of 50 ns. The edge at
-* e on the way up and the one at 1350 ns - e on the way down sample nearly one level.
-* The error of the held sample is read 3 ns after it opens: the lag flips its
-* sign with the ramp, the injection does not.
+* A samples at every other rising edge, which ones depends on the rotator's state
+* after reset, so the deck reads it. The edge at e on the way up and the one at
+* 1350 ns - e on the way down sample nearly one level. The error of the held sample
+* is read 3 ns after A opens: the lag flips its sign with the ramp, the injection does not.
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran sa_before find v(sa) at=248n
+let first = 250n + 25n * (sa_before lt half)
 let lag = vector(8)
 let inject = vector(8)
 let k = 0
 while k < 8
-  let up = 250n + 50n * k + 0.9n
-  let down = 1100n - 50n * k + 0.9n
+  let edge_up = first + 50n * k - 1n
+  let edge_down = 1350n - first - 50n * k - 1n
+  meas tran up when v(sa)=$&half fall=1 td=$&edge_up
+  meas tran down when v(sa)=$&half fall=1 td=$&edge_down
   let up_read = up + 3n
   let down_read = down + 3n
   meas tran src_up find v(src) at=$&up

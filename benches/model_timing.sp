@@ -1,4 +1,6 @@
 Phase generator and flag logic: switch, latch and flag instants after the clock edges
+.include ../cells/phase_gen.spice
+.include ../cells/flag_logic.spice
 * SUPPLIES
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

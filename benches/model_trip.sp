@@ -1,5 +1,6 @@
 Core with comparator on the baseline: trip current of each rotation by successive approximation
 .include ../cells/bias.spice
+.include ../cells/phase_gen.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 pwl(0 0 50n {vdd})
@@ -35,13 +36,13 @@ vc0 c0 0 0
 .param range = 2.56
 vwin win 0 pulse(0 1 {tstart + 15n} 0.1n 0.1n 4.8n 25n)
 bstep step 0 v = (time > {tstart}) * {range} * exp(-0.693147 * (floor((time - {tstart}) / 50n) + 1))
-bacca 0 acca i = 1n * ((v(rise) > {vdd / 2}) ? -1 : 1) * v(step) * v(win) * (v(rot) > {vdd / 2}) / 5n
-baccb 0 accb i = 1n * ((v(rise) > {vdd / 2}) ? -1 : 1) * v(step) * v(win) * (v(rot) < {vdd / 2}) / 5n
+bacca 0 acca i = 1n * ((v(rise) > {vdd / 2}) ? -1 : 1) * v(step) * v(win) * (v(ap) > {vdd / 2}) / 5n
+baccb 0 accb i = 1n * ((v(rise) > {vdd / 2}) ? -1 : 1) * v(step) * v(win) * (v(ap) < {vdd / 2}) / 5n
 cacca acca 0 1n
 caccb accb 0 1n
 racca acca 0 1e12
 raccb accb 0 1e12
-btest 0 x i = 1u * ((v(rot) > {vdd / 2}) ? v(acca) : v(accb))
+btest 0 x i = 1u * ((v(ap) > {vdd / 2}) ? v(acca) : v(accb))
 
 * FRONT END, CORE AND COMPARATOR
 xgm vdd 0 ibgm vin vbl vi in cal cal_b rst_n gm_stage
@@ -53,7 +54,7 @@ xpg vdd 0 clk rst_n ck cb ps rot rot_b ag ag_b bg bg_b ain bin ax ax_b bx bx_b a
 xrl cb cmp 0 0 vdd vdd rise sky130_fd_sc_hd__dfxtp_1
 
 .ic v(acca)=0 v(accb)=0
-.save v(acca) v(accb) v(rise) v(rot)
+.save v(acca) v(accb) v(rise) v(ap)
 * Gear with a tight charge tolerance, as in the channel benches.
 .options method=gear chgtol=1e-13 reltol=1e-4
 .tran 0.1n 1110n 0 0.2n
@@ -63,7 +64,7 @@ run
 
 * TRIP CURRENTS
 * The test current that each rotation's comparator just trips on, at code 16.
-* Rotation A is the one with cell A newest (ROT high).
+* Rotation A is the one with cell A newest (AP high through the whole period).
 meas tran test_a find v(acca) at=1110n
 meas tran test_b find v(accb) at=1110n
 let trip_test_a_na = test_a * 1000

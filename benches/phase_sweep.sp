@@ -1,5 +1,7 @@
 Whole channel: pulses of one amplitude at a series of phases of the clock
 .include ../cells/ninlatch.spice
+.include ../cells/phase_gen.spice
+.include ../cells/flag_logic.spice
 .include sampling_stage.spice
 .include readout_stage.spice
 .include ../tests/cases/phase_train.spice

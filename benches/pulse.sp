@@ -1,5 +1,7 @@
 Whole channel: calibration, then pulses of 0.15, 0.25 and 0.4 V
 .include ../cells/ninlatch.spice
+.include ../cells/phase_gen.spice
+.include ../cells/flag_logic.spice
 .include sampling_stage.spice
 .include readout_stage.spice
 .include ../tests/cases/pulse_train.spice
@@ -28,7 +30,7 @@ xdut vdd 0 vin vbl ibias clk rst_n clr flag vout cal_done cal_sat ninlatch
 * READOUT
 xro vdd vbench 0 flag vout clr readout_stage
 
-.save v(src) v(flag) v(xro.xstage.hold) v(cal_done) i(vdd) v(vdd) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
+.save v(src) v(flag) v(xro.xstage.hold) v(cal_done) v(cal_sat) i(vdd) v(vdd) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
 * Gear with a tight charge tolerance. A 0.2 ns step cap keeps the core offset
 * within 1 nA of a run at 0.05 ns (schematic, tt). KLU gives the same figures as
 * the default Sparse solver for about a fifth less CPU.
@@ -59,8 +61,10 @@ meas tran code1 find v(xdut.c1) at=3000n
 meas tran code2 find v(xdut.c2) at=3000n
 meas tran code3 find v(xdut.c3) at=3000n
 meas tran code4 find v(xdut.c4) at=3000n
+meas tran sat find v(cal_sat) at=3000n
 * The bits sit a few uV below the supply, so the weighted sum is rounded.
 let code = floor((code0 + 2*code1 + 4*code2 + 8*code3 + 16*code4) / (2*vh) + 0.5)
+let trim_saturated = sat gt vh
 
 * PULSES
 * Counts come from mean times length, which is not an exact integer, so they are
@@ -112,6 +116,6 @@ let p = -i(vdd) * v(vdd)
 meas tran pavg avg p from=3400n to=6400n
 let power_mw = pavg * 1000
 
-print captured settle_us peak_error_150_mv peak_error_250_mv peak_error_400_mv peak_error_400_pct power_mw code flags
+print captured settle_us peak_error_150_mv peak_error_250_mv peak_error_400_mv peak_error_400_pct power_mw code trim_saturated flags
 .endc
 .end

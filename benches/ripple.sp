@@ -1,5 +1,7 @@
 Whole channel: calibration, then 200 clocks of baseline with 1 MHz ripple
 .include ../cells/ninlatch.spice
+.include ../cells/phase_gen.spice
+.include ../cells/flag_logic.spice
 .include sampling_stage.spice
 .include readout_stage.spice
 

@@ -1,5 +1,6 @@
 Core with comparator on the baseline: trip code from a current ramp into X, in steps of the DAC's own LSB
 .include ../cells/bias.spice
+.include ../cells/phase_gen.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 pwl(0 0 50n {vdd})

@@ -2,6 +2,8 @@ Voltage path: error of each stage for a peak on a sampling instant
 .include sampling_stage.spice
 .include readout_stage.spice
 .include ../tests/cases/edge_pulse.spice
+.include ../cells/phase_gen.spice
+.include ../cells/flag_logic.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 pwl(0 0 50n {vdd})

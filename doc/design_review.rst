@@ -10,7 +10,7 @@ no part in it (S1 to S9). S10 and S11 came from later runs of the drawn core. Th
 core was then read block by block and run outside its benches (both rotations, pile-up
 pairs, a kit probe of PMOS mirror matching, mutants of cal_fsm and of the model, the
 set-up on a fresh clone), which gave T1 to T13, and the second revision of the plan (one
-readout level) was read by a reviewer who had no part in it (U1 to U5). T5 to T7 and T10
+readout level) was read by a reviewer who had no part in it (U1 to U5). V1 came from running the channel with the kit's logic cells extracted. T5 to T7 and T10
 to T13 belong to the voltage path, the logic bench and the measurement, and are taken up
 with them. The plan carries every fix below. No limit was eased. Where a
 fix is not in the circuit yet, the table says so and the case stands in
@@ -56,8 +56,10 @@ fix is not in the circuit yet, the table says so and the case stands in
      - Serious
      - Skew bounded at 1 ns, IBIAS from a voltage over res_high_po, buffer systematic
        offset at most 0.5 mV, noise as a separate line.
-     - Peak-error rows of the pulse bench, with the 0.15 V and 0.4 V peaks at the worst
-       phase (3617 ns and 5615 ns). The model's random-phase sweep (``make linearity``) covers the other phases.
+     - Peak-error rows of the pulse bench, whose 0.15 V and 0.4 V peaks at 3617 ns and
+       5615 ns are not at the worst phase. The phase sweep over both rotations
+       (``make phase``, ``make phase-fine``) covers the other phases, and the late-pulse
+       bench holds a 0.15 V peak 1 ns before a sampling edge at ss_cold.
    * - R5
      - The first capture after reset finds the buffer input at an undefined level, 6.7 mV
        on a 0.15 V pulse.
@@ -306,3 +308,9 @@ fix is not in the circuit yet, the table says so and the case stands in
      - Moderate
      - Three pulses, placed at the worst phases once the sweep has found them.
      - CI wall time in the README.
+   * - V1
+     - With the logic cells' junction areas the rotator races TRK and XW, and ss_cold
+       trims to 31 with CAL_SAT.
+     - Serious
+     - phase_gen orders the rotation by construction, later release.
+     - ``calibration_margin``, ``peak_error_150mv_late``.

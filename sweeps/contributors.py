@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,7 +17,9 @@ import model_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
 OUT = ROOT / "build" / "contributors"
-CELLS = ["bias", "gm_stage", "delay_line", "path_mirrors", "level_dac", "comparator", "phase_gen"]
+with open(ROOT / "signoff" / "kit_cells.toml", "rb") as handle:
+    KIT = [cell["name"] for cell in tomllib.load(handle)["cell"]]
+CELLS = ["bias", "gm_stage", "delay_line", "path_mirrors", "level_dac", "comparator"] + KIT
 PERTURBED = ["gm_stage", "delay_line", "path_mirrors", "level_dac", "comparator"]
 TRIP_DECK = "benches/model_trip.sp"
 DAC_DECK = "benches/model_dac.sp"

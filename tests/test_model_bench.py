@@ -247,3 +247,28 @@ def test_cal_sat_column(tmp_path):
         codes[offset] = (int(wave["code"][-1]), int(wave["cal_sat"][-1]))
     assert codes[0][1] == 0 and codes[0][0] < 31
     assert codes[1075] == (31, 1)
+
+
+# DECK ASSEMBLY
+# A kit cell that the netlist does not carry must stop the bench, since no plain
+# library netlist may stand in for the extracted one.
+DECK = "Title\nx1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\nx2 y 0 0 vdd vdd z sky130_fd_sc_hd__buf_2\n.end\n"
+
+
+def test_assemble_takes_kit_cells_from_netlist(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DECK)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+                       ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    text = bench.assemble(str(deck), "header.spice", str(netlist), set())
+    assert text.splitlines()[:3] == ["Title", ".include header.spice", f".include {netlist}"]
+
+
+def test_assemble_refuses_missing_kit_cell(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DECK)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(bench.BenchError, match="sky130_fd_sc_hd__buf_2"):
+        bench.assemble(str(deck), "header.spice", str(netlist), set())

@@ -180,6 +180,7 @@ make voltage-path  # the voltage path's error stage by stage for a peak on a sam
 make revision   # the one-level revision: its layouts, both blocks' sign-off, and the core, trip, delay, mirror and noise benches at three corners (about 10 minutes)
 make revision-channel  # the one-level revision in the channel: pulse bench at three corners and model bench at tt (about 30 minutes)
 make mismatch   # pulse bench over eight mismatch seeds at tt (about 35 minutes on 8 cores)
+make held-code  # trim codes at -40 C, 1.62 V and at 27 C, 1.8 V, each held at 85 C (about 20 minutes)
 make crossings  # each block's short bench at four crossings of the ranges
 make logic      # the logic testbenches of cal_fsm around the model (Icarus)
 make flow       # cal_fsm through the stock OpenROAD flow, slack and violations
@@ -198,7 +199,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the top cell `ninlatch` |
+| `cells/` | one SPICE subcircuit a block, and the top cell `ninlatch`; phase_gen and flag_logic are built of the kit's logic cells and are included by the decks that use them |
 | `layout/` | one Magic script a drawn block, and the script that plots them |
 | `rtl/cal_fsm.sv` | calibration state machine, run in ngspice through d_cosim |
 | `model/` | real-number SystemVerilog model of the channel, its testbench, and `model/run.py`, which builds and runs it for the model bench and the sweeps |
@@ -206,14 +207,15 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `flow/` | configuration and script of the stock OpenROAD flow for cal_fsm |
 | `benches/` | ngspice decks, the d_cosim wrapper, the stimulus generator, the model bench and the logic testbenches |
 | `tests/` | pytest cases, generated stimuli in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the channel's configuration, one configuration a drawn block, the locked limits and the pending list |
+| `signoff/` | the channel's configuration, one configuration a drawn block, the kit's logic cells taken extracted (`kit_cells.toml`), the locked limits and the pending list |
 | `sweeps/` | the configurations and scripts of the sweeps outside CI, the offset contributors, and the one-level revision of the core (`sweeps/revision/`) with its layout scripts |
 | `doc/` | datasheet, design review, crossings, notes on design failures, layout and sweep plots |
 
 | Bench | Deck | Figures |
 |---|---|---|
-| pulse | `benches/pulse.sp` | captured, settle_us, peak errors, flag_delay_ns, power_mw, code |
+| pulse | `benches/pulse.sp` | captured, settle_us, peak errors, flag_delay_ns, power_mw, code, trim_saturated |
 | ripple | `benches/ripple.sp` | false_flags, code, baseline_clocks, cell_ua_done, cell_ua_later |
+| late | `benches/pulse_late.sp` | captured, peak_error_150_mv, flag_delay_ns, code, trim_saturated for a 0.15 V peak 1 ns before a sampling edge |
 | hold | `benches/hold.sp` | droop_mv, held_error_mv |
 | buffer | `benches/buffer.sp` | phase_margin_deg (stage on and off), ugf_mhz, gain_db |
 | buffer_settle | `benches/readout_buffer_settle.sp` | settle_ns, offset_mv, gain_db, current_ua |
@@ -226,20 +228,24 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | mirror | `benches/mirror_gain.sp` | gain_error_pct, offset_5ua_na |
 | phase | `benches/phase_sweep.sp`, run by `sweeps/phase.py` | captured, worst_error_mv, min_margin_mv, worst_delay_ns, and each phase's error and flag delay (outside CI) |
 | voltage_path | `benches/voltage_path.sp` | source_mv, switch_mv, sample_mv, select_mv, buffer_mv, stage_mv, path_mv (outside CI) |
+| held_code | `benches/held_code.sp`, run by `make held-code` | rises, false_flags, captured, peak_error_150_mv with a trim code held from other conditions (outside CI) |
 | model | `benches/model_bench.py` (command) | the model's parameters, its peak errors, fast_misses, and at tt agreement_pct against the extracted channel |
 | logic | `benches/logic.py` (command, no corners) | failures, reset_unknowns |
 | flow | `flow/flow.py` (command, no corners) | setup_slack_ns, hold_slack_ns, route_violations |
 
-The pulse, hold and phase stimuli in `tests/cases/` are written by `benches/make_stimulus.py` (CR-RC4, 250 ns FWHM, 1 ns points); `make test` regenerates them and fails if they differ.
+The pulse, late-pulse, hold and phase stimuli in `tests/cases/` are written by `benches/make_stimulus.py` (CR-RC4, 250 ns FWHM, 1 ns points); `make test` regenerates them and fails if they differ.
 
 ## Channel timing
 
 | Item | Value |
 |---|---|
 | Clock | 40 MHz, T = 25 ns |
-| Compare phase | first half of the period; RISE is latched at its end |
+| Rotation | the newest-sample flops change at the rising edge; a cell joins PIN only once off IN and X only once off PIN |
+| Compare phase | from the comparator's release twelve delay gates after the rising edge (5.2 to 7.4 ns) to RISE's latch one gate after the falling edge |
 | Sample phase | second half; one cell and one hold capacitor track, both open at the next rising edge |
 | Arming | three consecutive RISE |
 | Freeze and FLAG | first !RISE while armed |
 | Blocking | ARM, FREEZE and FLAG held clear during calibration and two clocks after it |
 | Calibration | 16 clocks of start at code 16, then 5 steps of 2 settle and 16 observe clocks, final code = smallest quiet code + 2, saturating at 31 with CAL_SAT |
+
+The code taken at reset release holds near that supply and temperature. `make held-code` trims a typical die at -40 C and 1.62 V and at 27 C and 1.8 V and holds each code at 85 C, and the datasheet's Timing section gives what the channel then does. After a change as large as from -40 C and 1.62 V to 85 C and 1.98 V, RST_N should be pulsed to trim again.

@@ -25,7 +25,7 @@ A degenerated transconductor turns the input into a current. Two switched-curren
 | Item | Value |
 |---|---|
 | Clock | 40 MHz, T = 25 ns, one sampling instant of current and voltage at each rising edge |
-| Compare phase | from the comparator's release, 2.3 to 3.2 ns after the rising edge, to the falling edge, where RISE is latched |
+| Compare phase | from the comparator's release, 5.2 to 7.4 ns after the rising edge, to RISE's latch one delay gate after the falling edge (0.7 to 1.2 ns) |
 | Sample phase | second half of the period; one cell and one hold capacitor track the input |
 | Flag | first !RISE after three RISE; 25 to 61 ns after the true peak in the phase sweep and the mismatch runs |
 | Readout | the sampling stage may close 20 ns after FLAG; CLR re-arms the channel |
@@ -33,6 +33,8 @@ A degenerated transconductor turns the input into a current. Two switched-curren
 | Blocking | ARM, FREEZE and FLAG are held clear during calibration and for two clocks after it |
 
 The start wait lets both cells track the baseline before the first trial, because the rotator is held in reset and the second cell's gate would otherwise still be charging.
+
+The trim holds near the supply and temperature at reset release. A typical die trimmed at -40 C and 1.62 V (code 11) and then run at 85 C and 1.98 V with that code, where calibration would set 18, raises RISE on every baseline clock and so stays armed between pulses. In that run it raised no FLAG without a pulse and held a 0.15 V pulse within 0.01 mV, but without ripple and with silent devices, and its threshold lies 7 codes below the one that calibration sets there, so RST_N should be pulsed to trim again after a change as large as this. A die trimmed at 27 C and 1.8 V (code 15) and warmed to 85 C at 1.8 V kept RISE low on every baseline clock and held the same pulse 0.68 mV low (`make held-code`, extracted, 2026-12-24).
 
 ## Performance
 

@@ -12,20 +12,20 @@ The cell current against the input (model bench's front-end run, `signoff sim sw
 |---|---|---|---|---|---|
 | Margin codes | two LSB | 0.97 | 0.97 | 0.87 | 0.87 |
 | Quantisation | up to one LSB | 0.49 | 0.49 | 0.43 | 0.43 |
-| Path gain difference times amplitude, before | core bench, gain at 22 and 45 uA (-0.74, -0.87% at tt, -0.86, -1.19% at ss_cold) | 1.11 | 3.49 | 1.29 | 4.77 |
-| Settling, before | ramp error of -12.2% at both corners scales the terms above by 1/(1 - 0.122) | 0.36 | 0.69 | 0.36 | 0.84 |
-| Sum in the better rotation, before | | 2.93 | 5.64 | 2.95 | 6.91 |
-| Rotation difference, before | trip bench, 6 LSB at tt, 1 LSB at ss_cold, added in one rotation | 2.92 | 2.92 | 0.43 | 0.43 |
+| Path gain difference times amplitude, before | core bench, gain at 22 and 45 uA (-1.04, -0.94% at tt, -0.97, -1.17% at ss_cold) | 1.56 | 3.76 | 1.46 | 4.68 |
+| Settling, before | ramp error of -13.8% (tt) and -11.9% (ss_cold) scales the terms above by 1/(1 - error) | 0.48 | 0.84 | 0.37 | 0.81 |
+| Sum in the better rotation, before | | 3.50 | 6.06 | 3.13 | 6.79 |
+| Rotation difference, before | trip bench, 0 LSB at tt, 3 LSB at ss_cold, added in one rotation | 0 | 0 | 1.29 | 1.29 |
 | Path gain difference times amplitude, after | core bench on the revision (-0.08, -0.12% at tt, -0.08, -0.55% at ss_cold) | 0.12 | 0.47 | 0.13 | 2.21 |
 | Settling, after | ramp error of -5.9% (tt) and -4.5% (ss_cold) | 0.10 | 0.12 | 0.07 | 0.17 |
 | Sum in the better rotation, after | | 1.68 | 2.05 | 1.50 | 3.68 |
 | Rotation difference, after | trip bench on the revision, 3 LSB at tt, 2 LSB at ss_cold | 1.47 | 1.47 | 0.86 | 0.86 |
 
-The runs behind the table, all on 2026-12-23:
-- Before: `signoff sim signoff/ninlatch.toml core --corner C` (extracted core, results in `build/sweeps/core_landed_C`), and the trip bench `signoff sim signoff/ninlatch.toml trip` at tt (rotation 6 LSB). The ss_cold rotation difference (1 LSB, extracted) is the one in the note on the trim code over the corners.
-- After: `make revision` (extracted revision, results in `build/sweeps/revision`).
+The runs behind the table:
+- Before: `signoff sim signoff/ninlatch.toml core trip --corner tt,ss_cold,ff_hot` (extracted core and logic cells, present phase_gen, 2026-12-24).
+- After: `make revision` (extracted revision with the earlier phase_gen and plain logic cells, 2026-12-23).
 
-Before the revision the 0.4 V threshold is 5.6 mV at tt and 6.9 mV at ss_cold in the better rotation, most of it the path gain difference. The rotation difference adds 2.9 mV at tt in the other rotation, which the phase sweep over both rotations shows as the early captures of the 0.15 V pulse at phases 8 to 11 at tt and ff_hot. The drawn revision takes the threshold at 0.4 V to 2.1 mV at tt and 3.7 mV at ss_cold in the better rotation, and 3.5 and 4.5 mV in the other, so the path gain difference no longer dominates at tt. At ss_cold the cells and the mirror still lose 0.55% at 45 uA (the mirror 0.30% of it, mirror bench), which keeps the threshold above the 3.5 mV target there. The revision is not in the channel yet (note on one readout level).
+Before the revision the 0.4 V threshold is 6.1 mV at tt and 6.8 mV at ss_cold in the better rotation, most of it the path gain difference. The rotation difference adds nothing at tt and 1.3 mV at ss_cold in the other rotation. The drawn revision takes the threshold at 0.4 V to 2.1 mV at tt and 3.7 mV at ss_cold in the better rotation, and 3.5 and 4.5 mV in the other, so the path gain difference no longer dominates at tt. At ss_cold the cells and the mirror still lose 0.55% at 45 uA (the mirror 0.30% of it, mirror bench), which keeps the threshold above the 3.5 mV target there. The revision is not in the channel yet (note on one readout level).
 
 ## Voltage path at the peak's own phase
 

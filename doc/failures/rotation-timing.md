@@ -15,4 +15,4 @@ A run of phase_gen alone with the drawn delay line's extracted clock loads (ngsp
 
 Cause: the rotation moves three path switches and a sampling switch within about 1 ns of the clock edge, and the charge each move leaves on PIN and on the cells' drains depends on the order of the edges, which differ between the rotations. Re-timing AP and BP with equal flip-flops removed the Q and Q_N difference but not the wire difference, and put the newest path on before the tracking path was off.
 
-Fix: each variant above was taken back. The wire was matched next: with cell B's clock lines the mirror image of cell A's in one bundle, the channel's phase_gen gives 3, 2 and 0 LSB (`make revision`, note on the clock wiring of the two cells). The logic is matched in the phase generator of `sweeps/trim/` (note on the trim code on the revised core). The rotation difference stays in `signoff/pending` until both are in the channel.
+Fix: each variant above was taken back. The wire was matched next: with cell B's clock lines the mirror image of cell A's in one bundle, the channel's phase_gen gives 3, 2 and 0 LSB (`make revision`, note on the clock wiring of the two cells). The logic is matched in the phase generator of `sweeps/trim/` (note on the trim code on the revised core). The rotation difference stays in `signoff/pending` until both are in the channel. On the drawn core, with the logic cells extracted, the rotation is now ordered by construction in phase_gen and the two rotations agree within 2 ps (note on the logic cells' edges).
