@@ -83,6 +83,8 @@ flow:
 SWEEPS := sweeps/sweeps.toml
 CROSSINGS := ss_cold_rcnom ff_hot_1v62 ss_cold_rclow ff_hot_rchigh
 BLOCK_BENCHES := comparator sample_hold buffer buffer_settle delay mirror core noise trip hold
+# The late bench runs the whole channel: its trim code, CAL_SAT and one capture.
+CROSSING_BENCHES := $(BLOCK_BENCHES) late
 
 # The phase sweep makes twelve runs, both rotations of the delay line for two
 # amplitudes at three corners, PHASE_JOBS at a time.
@@ -140,11 +142,11 @@ held-code: rtl stimuli layout
 	  $(SIGNOFF) sim $(SWEEPS) held_code --corner tt --at code=$$typical --at temp=85 --out build/sweeps/held_warm; } > build/sweeps/held_runs.log 2>&1; \
 	status=$$?; cat build/sweeps/held_runs.log; exit $$status
 
-crossings: stimuli layout
+crossings: rtl stimuli layout
 	mkdir -p build/sweeps
 	status=0; pids=""; \
 	for c in $(CROSSINGS); do \
-	  $(SIGNOFF) sim $(SWEEPS) $(BLOCK_BENCHES) --corner $$c --out build/sweeps/crossing_$$c > build/sweeps/crossing_$$c.log 2>&1 & pids="$$pids $$!"; \
+	  $(SIGNOFF) sim $(SWEEPS) $(CROSSING_BENCHES) --corner $$c -j 2 --out build/sweeps/crossing_$$c > build/sweeps/crossing_$$c.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for p in $$pids; do wait $$p || status=1; done; \
 	cat build/sweeps/crossing_*.log; exit $$status

@@ -242,21 +242,19 @@ fix is not in the circuit yet, the table says so and the case stands in
        decides in one rotation only, while the rotations differ by 6 LSB at tt.
      - Serious
      - The phase sweep covers 16 phases over two periods at every corner and refines
-       to 0.5 ns after each rotation's worst phase. The pulse bench moves its peaks to
-       the worst phase and rotation once the channel holds every phase.
+       to 0.5 ns after each rotation's worst phase; every capture of both holds its
+       limit. The pulse bench keeps its phases, which are not the worst.
      - ``make phase``, ``make phase-fine``; the pulse bench's move is pending.
    * - T4
      - The trim code spreads 11 codes over the corners (11, 15, 22).
      - Serious
-     - One readout level, so the rotation moves almost no charge, and the baseline cell
-       current from IBIAS alone. The drawn one-level revision gives trip codes of
-       15.5, 20.5 and 17.5 (a 5-code spread against 15) with rotation differences of
-       3, 2 and 0 LSB once cell B's clock lines mirror cell A's. With its first layout
-       the channel trimmed it to 18, 26 and 23. The rotation difference moves with the
-       edges of phase_gen (note on the rotation difference). The baseline cell current
-       from IBIAS alone is in the note on the trim code on the revised core. Cascoding the flip and replica outputs on the present core alone
-       narrowed the trip bench's spread from 15 to 12 codes and was not kept.
-     - ``trim_code_nominal``, ``trim_code_spread``, the trip bench at every corner.
+     - phase_gen orders the rotation and releases the comparator twelve gates after
+       the edge (V1), and the DAC's pedestal is 20 units: the channel trims to 15, 21
+       and 18 at tt, ss_cold and ff_hot. The one-level core and the baseline cell
+       current from IBIAS alone are drawn or built outside the channel (notes on one
+       readout level and on the trim code on the revised core).
+     - ``trim_code_nominal``, ``trim_code_spread``, ``calibration_margin``, the trip
+       bench at every corner.
    * - T8
      - ``make pulse`` on a fresh clone stops with "there is no file
        build/layout/delay_line.gds".

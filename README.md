@@ -17,53 +17,53 @@ The peak is found in the current domain. A transconductor turns the input into a
 
 ## Results
 
-The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists, and the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-24 on the commit "Keep the revised core's gm_stage with its phase generator and pedestal in sweeps/trim, since one mismatch sample of the channel trims to 2 with it", which printed the same figures as the run of 2026-12-23 on "Build the layouts before the channel benches, sweep the phase over both rotations with a finer step after each worst phase, and record the threshold budget, the revision's runs and its failures" (the channel's circuits and benches did not change between them), whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
+The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in Magic from the kit's device generators and extracted with capacitance only. Each has its own configuration of kind analog with zero DRC errors, an LVS match and one row of its own. Every channel bench simulates those four extracted netlists and the kit's logic cells from the extracted netlists of the kit's own cell layouts (junction areas and wiring, `signoff/kit_cells.toml`); the other blocks stay schematics with estimated wire loads. Every transistor figure below comes from `signoff run signoff/ninlatch.toml` in the clean-clone CI run of 2026-12-24 on the commit "Run the phase, crossing, voltage-path and model sweeps on the reordered phase_gen and bring the documents in line with the extracted logic cells", whose run folders are `build/signoff/ninlatch/spec/BENCH/CORNER`, with nominal matching except the ripple bench (eight fixed-seed mismatch samples at tt). The model's figures come from the model bench in the same run, with parameters from block runs of the extracted core at the same corner. `doc/datasheet.md` gives the same figures for a user of the channel.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | Pulses captured | 3 | 3 | 3 | 3 | pulse, extracted |
-| Peak error, 0.15 V | at most 5.0 mV | 1.62 mV | 4.31 mV | 1.50 mV | pulse, extracted |
-| Peak error, 0.25 V | at most 7.0 mV | 1.41 mV | 3.85 mV | 1.10 mV | pulse, extracted |
-| Peak error, 0.4 V | at most 10.0 mV | 7.87 mV | 8.19 mV | 6.21 mV | pulse, extracted |
-| Peak error, 0.4 V (stretch) | at most 1% | 1.97% | 2.05% | 1.55% | pulse, extracted |
-| Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | 33.5, 44.3, 35.5 ns | 33.8, 44.6, 35.8 ns | 33.4, 44.1, 35.4 ns | pulse, extracted |
+| Peak error, 0.15 V | at most 5.0 mV | 0.62 mV | 1.81 mV | 0.58 mV | pulse, extracted |
+| Peak error, 0.25 V | at most 7.0 mV | 1.43 mV | 4.55 mV | 1.02 mV | pulse, extracted |
+| Peak error, 0.4 V | at most 10.0 mV | 6.11 mV | 5.67 mV | 5.34 mV | pulse, extracted |
+| Peak error, 0.4 V (stretch) | at most 1% | 1.53% | 1.42% | 1.34% | pulse, extracted |
+| Peak error, 0.15 V peak 1 ns before a sampling edge | at most 5.0 mV | | 1.83 mV | | late, extracted |
+| Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | @@FD_TT@@ | @@FD_SS@@ | @@FD_FF@@ | pulse, extracted |
 | Calibration settled | at most 3 us | 2.63 us | 2.63 us | 2.63 us | pulse, extracted |
-| Trim code, nominal matching | 15 to 21 | 15 | 22 (open) | 11 (open) | pulse, extracted |
-| Average power | at most 0.8 mW at tt | 0.546 mW | 0.405 mW | 0.726 mW | pulse, extracted |
-| False flags over 207 baseline clocks, 8 mismatch samples | 0 | 0 in every sample | not run | not run | ripple, extracted |
-| Trim code, 8 mismatch samples | 3 to 29 | 5 to 23 (19, 17, 20, 13, 23, 14, 23, 5) | not run | not run | ripple, extracted |
+| Trim code, nominal matching | 15 to 21 | 15 | 21 | 18 | pulse, extracted |
+| CAL_SAT at the end of calibration, nominal matching | low | low | low | low | pulse, extracted |
+| Average power | at most 0.8 mW at tt | 0.589 mW | 0.440 mW | 0.780 mW | pulse, extracted |
+| False flags over @@BC@@ baseline clocks, 8 mismatch samples | 0 | 0 in every sample | not run | not run | ripple, extracted |
+| Trim code, 8 mismatch samples | 3 to 29 | 8 to 26 (16, 18, 15, 14, 26, 15, 22, 8) | not run | not run | ripple, extracted |
 | Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold, extracted |
 | Buffer phase margin, stage on, off | at least 60 deg | 79.2, 95.6 deg | 89.4, 105 deg | 68.9, 87.6 deg | buffer, schematic |
 | Buffer settling to 0.1 mV, 0.4 V step | at most 180 ns | 119 ns | 137 ns | 93 ns | buffer_settle, schematic |
 | Buffer offset at 0.7 to 1.1 V (worst) | within 0.5 mV | -0.17 mV | -0.29 mV | -0.10 mV | buffer_settle, schematic |
 | Buffer open-loop gain | at least 70 dB | 79.0 dB | 76.5 dB | 79.2 dB | buffer_settle, schematic |
-| Comparator decision at 1 LSB | at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns | comparator, extracted |
+| Comparator decision at 1 LSB | at most 10 ns | 6.72 ns | 6.94 ns | 6.96 ns | comparator, extracted |
 | Hold switch resistance | at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm | sample_hold, extracted |
-| Hold injection at 0.7, 0.9, 1.1 V | within 0.5 mV | 0.31, 1.41, -0.06 mV | 0.44, 0.47, -0.12 mV | -0.09, 1.70, 1.85 mV | sample_hold, extracted |
-| Path gain difference, worst of 22, 45 and 55 uA (slope from 45 to 55 uA, ramp error) | within 0.5% | -1.04% (-1.70%, -12.2%) | -1.56% (-3.03%, -12.2%) | -2.20% (-1.55%, -22.1%) | core, extracted |
+| Hold injection at 0.7, 0.9, 1.1 V | within 0.5 mV | 0.26, 1.34, -0.06 mV | 0.41, 0.47, -0.10 mV | -0.21, 1.55, 1.74 mV | sample_hold, extracted |
+| Path gain difference, worst of 22, 45 and 55 uA (slope from 45 to 55 uA, ramp error) | within 0.5% | -1.05% (-1.48%, -13.8%) | -1.50% (-2.84%, -11.9%) | -2.68% (-1.37%, -24.7%) | core, extracted |
 | Mirror gain error, 5 to 45 uA | within 1% | -0.12% | -0.57% | -0.09% | mirror, extracted |
 | Input noise per decision (estimate) | at most 0.5 mV, stretch 0.35 mV | 0.33 mV | 0.26 mV | 0.43 mV | noise, extracted |
-| Model against transistors, peak error as a share of the peak | at most 0.5% | 0.471% (worst at 0.4 V: 9.43 mV model, 7.87 mV extracted) | | | model |
-| Model's own peak error, 0.15, 0.25, 0.4 V | 0.4 V at most 10 mV | 2.33, 1.91, 9.43 mV | 0.42, 2.24, 8.96 mV | 2.59, 1.92, 8.47 mV | model |
-| Fast capture, 125 ns pulses at 80 MHz (stretch) | 0 missed | 15 of 16 missed (open, stretch) | | | model |
+| Model against transistors, peak error as a share of the peak | at most 0.5% | 0.276% (worst at 0.25 V: 2.12 mV model, 1.43 mV extracted) | | | model |
+| Model's own peak error, 0.15, 0.25, 0.4 V | 0.4 V at most 10 mV | 0.32, 2.12, 5.33 mV | 0.84, 3.18, 9.60 mV | 0.62, 2.07, 8.58 mV | model |
+| Fast capture, 125 ns pulses at 80 MHz (stretch) | 0 missed | 16 of 16 missed (open, stretch) | | | model |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup slack at slow, hold slack at fast, violations | at least 0, 0 | 10.85 ns, 0.28 ns, 0 | | | flow, routed cal_fsm |
 
-The trim code follows the offset, since cal_fsm waits 16 clocks after reset release for both cells to have tracked the baseline (see the note on the calibration start-up). The offset of the core spreads the nominal code over 11 codes between ff_hot and ss_cold, which no pedestal fits into 15 to 21. Three attempts are recorded in the note on the trim code over the corners (a lower PIN, a later comparator release, J matched to the flip output), none narrowed the spread, and the row stands open in `signoff/pending` with its figures.
+The trim code follows the current into X on the baseline at the comparator's release. With the logic cells' junction areas, the order of the rotator's, TRK's and XW's edges changed with the corner and set the code, so phase_gen now orders the rotation by construction (a cell joins PIN only once it is off IN, and X only once it is off PIN, and the newest-sample flops of both rotations switch alike) and releases the comparator twelve delay gates after the rising edge. With the DAC's pedestal at 20 units the channel trims to 15, 21 and 18 at tt, ss_cold and ff_hot with two codes of margin and CAL_SAT low, and the late bench holds a 0.15 V peak 1 ns before a sampling edge at ss_cold 1.83 mV low, flagged 52.3 ns after the peak (see the note on the logic cells' edges). The compare phase is then 6.1 ns long at tt, shorter than the comparator's decision at 1 LSB, so a current within about one LSB of the trip reads quiet there.
 
-The 0.15 V error at ss_cold was 5.12 mV with the extracted core. The hold capacitor that connects to VI at the start of its sample phase settled for only two time constants there, and the input switch S_IN at twice its width brings the error to 4.31 mV (see the note on the hold capacitor settling at ss_cold). The errors at tt and ff_hot rose by 0.4 to 1.3 mV with it, inside their limits, and the model's agreement at tt went from 0.335% to 0.471% of the peak.
-
-The model is held to the transistors at tt, where its agreement is required. At ss_cold it keeps the 0.15 V pulse's sample one period later than the extracted channel (flag 58.5 ns after the peak against 33.8 ns), so its 0.15 V error there (0.42 mV) does not stand for the transistors' 4.31 mV. With the wider input switch the model's trim code at ss_cold reads 19 against the channel's 22, and the model bench's trip deck moved from 19.6 to 17.0 codes there. That difference is not explained yet and stands in `signoff/pending`.
+The model is held to the transistors at tt, where its agreement is required and both trim to 15. At ss_cold and ff_hot it trims to 19 against the channel's 21 and 18; that difference is not explained yet and stands in `signoff/pending`.
 
 The noise figures are estimates from `.noise` on a tracking cell, weighted by the variance of the difference of two samples one period apart and referred to the input. ngspice devices are silent in transient, so no transient run shows them, and the comparator's own noise is not in them.
 
-The core bench holds X at the comparator's own reset level (0.879, 0.903 and 0.863 V at tt, ss_cold and ff_hot), where it held an ideal 0.84 V before, and reads the gain difference at 22, 45 and 55 uA against a 5 uA baseline that has settled from reset. Its row is held to the worst of the three, so the figures above are larger than the -0.84, -1.29 and -1.21% that the 5 to 45 uA reading at 0.84 V gave. The model takes the 45 uA reading as its gain parameter.
+The core bench holds X at the comparator's own reset level (0.879, 0.903 and 0.863 V at tt, ss_cold and ff_hot) and reads the gain difference at 22, 45 and 55 uA against a 5 uA baseline that has settled from reset. Its row is held to the worst of the three. The model takes the 45 uA reading as its gain parameter.
 
 ### Core revised around one readout level
 
-The decision threshold at 0.4 V, referred to the input, is 5.6 mV at tt and 6.9 mV at ss_cold on the drawn core, most of it the path gain difference times the amplitude, and one rotation adds 2.9 mV more at tt (`doc/threshold-budget.md`). A revision holds each cell's drain at one level in every phase, through three equal common gates, and keeps the newest-sample mirror on X in every phase. Its delay line and path mirrors are drawn in `sweeps/revision/layout/` and pass their own sign-off, and `make revision` (extracted, 2026-12-24) gives a gain difference of -0.17, -0.72 and -1.44% at tt, ss_cold and ff_hot, trip codes of 15.5, 20.5 and 17.5 with rotation differences of 3, 2 and 0 LSB, a noise of 0.21, 0.16 and 0.30 mV and a threshold at 0.4 V of 2.1 mV (tt) and 3.7 mV (ss_cold). It is not in the channel, because runs of the channel with its first delay line layout missed two rows that the drawn core meets: the model's agreement at tt (1.06% against 0.5%) and the trim code of one mismatch sample (31 against 3 to 29). The rotation difference behind the second moves with edges of tens of picoseconds in phase_gen and with the clock lines' wire, and the balanced clock bundle of the present revision layout brought it from 6, 3 and 7 to 3, 2 and 0 LSB on the trip bench (`doc/one-readout-level.md`, `doc/trim-code-revision.md`). Every channel figure in this README is from the drawn core.
+The decision threshold at 0.4 V, referred to the input, is 6.1 mV at tt and 6.8 mV at ss_cold in the better rotation on the drawn core, most of it the path gain difference times the amplitude, and the other rotation adds nothing at tt and 1.3 mV at ss_cold (`doc/threshold-budget.md`). A revision holds each cell's drain at one level in every phase, through three equal common gates, and keeps the newest-sample mirror on X in every phase. Its delay line and path mirrors are drawn in `sweeps/revision/layout/` and pass their own sign-off, and `make revision` (extracted, 2026-12-24, earlier phase_gen and plain logic cells) gives a gain difference of -0.17, -0.72 and -1.44% at tt, ss_cold and ff_hot, trip codes of 15.5, 20.5 and 17.5 with rotation differences of 3, 2 and 0 LSB, a noise of 0.21, 0.16 and 0.30 mV and a threshold at 0.4 V of 2.1 mV (tt) and 3.7 mV (ss_cold). It is not in the channel: runs of the channel with it missed the model's agreement at tt (1.06% and 2.63% against 0.5%) and, with its first delay line layout, the trim code of one mismatch sample (31 against 3 to 29), all with the earlier phase_gen and plain logic cells, and it has not been run with the present phase_gen (`doc/one-readout-level.md`, `doc/trim-code-revision.md`). Every channel figure in this README is from the drawn core.
 
-The voltage path holds a 0.4 V peak that falls on a sampling instant 4.4, 3.7 and 3.9 mV low at tt, ss_cold and ff_hot (`make voltage-path`, extracted sample_hold, 2026-12-23), against 0.2 to 1.5 mV at 0.15 V. The hold sample at 1.1 V with VI driven as in the channel and the charge that the kept capacitor shares with the buffer input at select are most of it. The threshold budget gives each stage.
+The voltage path holds a 0.4 V peak that falls on a sampling instant 4.51, 4.16 and 3.87 mV low at tt, ss_cold and ff_hot (`make voltage-path`, extracted sample_hold and logic cells, 2026-12-24), against 0.23 to 1.81 mV at 0.15 V. The hold sample at 1.1 V with VI driven as in the channel and the charge that the kept capacitor shares with the buffer input at select are most of it. The threshold budget gives each stage.
 
 Rows still missed, and every part not built yet, stand in `signoff/pending`, which `signoff run` prints. The reasons behind each miss are in the notes under `doc/failures/`, the review of the plan and of its revision is in `doc/design_review.rst`, and the crossings of the specification's ranges are in `doc/crossings.md`.
 
@@ -84,70 +84,75 @@ Each fault is a patch that `signoff run` applies to a copy of the project. The f
 |---|---|---|---|---|---|
 | delay_line | 82.6 x 56.6 | noise per decision, at most 0.5 mV (estimate) | 0.33 mV | 0.26 mV | 0.43 mV |
 | path_mirrors | 45.2 x 46.0 | mirror gain error, within 1% | -0.12% | -0.57% | -0.09% |
-| comparator | 47.2 x 18.5 | decision at 1 LSB, at most 10 ns | 6.67 ns | 6.88 ns | 6.92 ns |
+| comparator | 47.2 x 18.5 | decision at 1 LSB, at most 10 ns | 6.72 ns | 6.94 ns | 6.96 ns |
 | sample_hold | 36.5 x 69.4 | hold switch resistance, at most 1.8 kOhm | 0.85 kOhm | 1.41 kOhm | 0.38 kOhm |
 
 The memory devices of cells A and B (four w=20 l=4 units each, with the input dummy's units at the ends) and the two mirror and cascode pairs are drawn in common centroid. The held nodes of sample_hold are shielded from VI, which couples 0.39 fF to each capacitor and 0.23 fF to the buffer input (extracted). `make plots` writes the pictures in `doc/layout/` with KLayout from the built layouts, and those of the one-level revision's delay line and path mirrors in `doc/layout/revision/`.
 
 ### Sweeps outside CI
 
-These are make targets. The transistor sweeps use `sweeps/sweeps.toml` and the model sweeps `sweeps/model.toml`, both of which include the channel's configuration. All ran on 2026-12-23 with the extracted core and the calibration start wait. The phase sweep ran with the input switch at its present width, the others with the narrower switch of the commit before, which does not conduct during calibration and moves the pulse bench's errors by up to 1.3 mV (see the note on the hold capacitor settling at ss_cold).
+These are make targets. The transistor sweeps use `sweeps/sweeps.toml` and the model sweeps `sweeps/model.toml`, both of which include the channel's configuration. The phase sweep, its refinement, the voltage path, the crossings, the mismatch sweep, the held code and the model sweeps ran on 2026-12-24 on the present circuit, with the kit's logic cells extracted. The offset contributors (`make contributors`) were last run on 2026-12-23 on the earlier phase_gen with plain logic cells.
 
-Phase sweep over both rotations (`make phase`, transistors, extracted core as in the CI run, 2026-12-23, runs in `build/sweeps/phase`): the 0.15 V and 0.4 V pulses at sixteen phases over two periods, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Phases 0 to 7 peak after an even clock edge and 8 to 15 after an odd one, so the channel decides in the other rotation of its delay line there. Every pulse was captured with exactly one flag.
+Phase sweep over both rotations (`make phase`, transistors, extracted core and logic cells, 2026-12-24, runs in `build/sweeps/phase`): the 0.15 V and 0.4 V pulses at sixteen phases over two periods, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Phases 0 to 7 peak after an even clock edge and 8 to 15 after an odd one, so the channel decides in the other rotation of its delay line there. Every pulse was captured with exactly one flag, 31.8 to 63.8 ns after its peak.
 
 | Corner, amplitude | Phases 0 to 7 (even edge) | Phases 8 to 15 (odd edge) | Worst | Met |
 |---|---|---|---|---|
-| tt, 0.15 V | 0.10, 0.09, 0.13, 0.34, 0.83, 1.40, 2.11, 2.90 | 3.98, 5.08, 6.40, 0.35, 0.72, 1.34, 2.05, 2.86 | 6.40 | 14 of 16 |
-| tt, 0.4 V | 4.04, 4.15, 4.59, 5.44, 6.63, 8.21, 4.80, 4.25 | 3.99, 4.12, 4.59, 5.39, 6.61, 5.71, 4.83, 4.28 | 8.21 | 16 of 16 |
-| ss_cold, 0.15 V | 1.50, 1.73, 2.09, 2.57, 3.20, 3.95, 4.85, 5.86 | 1.47, 1.69, 2.05, 2.55, 3.15, 3.93, 4.82, 5.83 | 5.86 | 14 of 16 |
-| ss_cold, 0.4 V | 3.65, 3.88, 4.48, 5.45, 6.81, 8.57, 10.73, 3.74 | 3.62, 3.85, 4.45, 5.42, 6.78, 5.03, 4.24, 3.77 | 10.73 | 15 of 16 |
-| ff_hot, 0.15 V | 3.77, 0.13, 0.08, 0.28, 0.77, 1.31, 2.00, 2.75 | 3.85, 5.01, 6.30, 7.76, 0.69, 1.25, 1.93, 2.76 | 7.76 | 13 of 16 |
-| ff_hot, 0.4 V | 2.91, 2.91, 3.26, 4.00, 5.07, 6.54, 3.90, 3.24 | 2.93, 2.91, 3.28, 4.00, 5.10, 4.89, 3.91, 3.25 | 6.54 | 16 of 16 |
+| tt, 0.15 V | 0.01, 0.02, 0.03, 0.46, 1.15, 0.63, 0.38, 0.15 | 0.09, 0.05, 0.18, 0.34, 0.92, 0.60, 0.36, 0.16 | 1.15 | 16 of 16 |
+| tt, 0.4 V | 4.20, 4.31, 4.78, 5.61, 7.11, 5.91, 5.01, 4.45 | 4.23, 4.33, 4.78, 5.61, 7.08, 5.88, 5.00, 4.43 | 7.11 | 16 of 16 |
+| ss_cold, 0.15 V | 1.85, 2.10, 2.47, 2.99, 2.13, 1.89, 1.77, 1.77 | 1.89, 2.14, 2.51, 3.02, 2.10, 1.86, 1.74, 1.73 | 3.02 | 16 of 16 |
+| ss_cold, 0.4 V | 4.19, 4.46, 5.08, 6.09, 6.55, 5.48, 4.73, 4.30 | 4.21, 4.48, 5.11, 6.12, 6.53, 5.44, 4.69, 4.27 | 6.55 | 16 of 16 |
+| ff_hot, 0.15 V | 0.02, 0.03, 0.08, 0.32, 0.53, 1.08, 0.42, 0.16 | 0.16, 0.01, 0.13, 0.21, 0.75, 1.12, 1.85, 0.08 | 1.85 | 16 of 16 |
+| ff_hot, 0.4 V | 3.05, 3.05, 3.29, 4.08, 5.05, 4.99, 4.11, 3.44 | 2.98, 3.09, 3.43, 4.03, 5.19, 6.54, 4.07, 3.37 | 6.54 | 16 of 16 |
 
-Seven of the 96 errors miss their limit. The even-edge half repeats the earlier one-rotation sweep to the last digit. In the odd rotation the 0.15 V pulse is flagged 16 to 19 ns after its peak at tt and ff_hot from phase 8 on, one period earlier than in the even rotation, because calibration trims the worse rotation and the other one then decides with a threshold higher by the rotation difference (6 LSB at tt and 7 at ff_hot on the trip bench, about 3 mV at the input). At 0.15 V that moves the kept sample a period before the peak for three to four phases. At ss_cold, where the rotations differ by 1 LSB, the two halves agree within 0.05 mV and the misses are those of the large threshold (the path gain difference times the amplitude). The threshold budget in `doc/threshold-budget.md` gives the terms.
+All 96 errors hold their limits. The kept sample moves to the next period, and the flag delay grows by a period, between 9.4 and 12.5 ns after the edge at tt and ss_cold in both rotations, except the 0.15 V pulse at tt in the odd rotation (12.5 to 15.6 ns), and 3 to 6 ns later at ff_hot, where the odd rotation moves one phase later than the even one. The largest errors lie at the two phases on either side of that move, about half a period from the edges, and not just before an edge. Phase by phase the two rotations agree within 0.05 mV at ss_cold and for the 0.4 V pulse at tt (the trip bench puts them 3 and 0 LSB apart there), and within 0.23 mV for the 0.15 V pulse at tt.
 
-Refinement (`make phase-fine`, same circuit, 2026-12-23, runs in `build/sweeps/phase_fine`): five pulses 0.5 to 2.5 ns after each rotation's worst phase, that is the last phase before the flag delay jumps by about a period, which is where the kept sample moves to the next period.
+Refinement (`make phase-fine`, same circuit, 2026-12-24, runs in `build/sweeps/phase_fine`): five pulses 0.5 to 2.5 ns after each rotation's worst phase, that is the last phase before the flag delay jumps by about a period, which is where the kept sample moves to the next period.
 
-| Corner, amplitude | Worst coarse phase | Errors 0.5 to 2.5 ns after it (mV) | Worst | Met | Sample moves (ns after the phase) |
+| Corner, amplitude | Last phase before the move | Errors 0.5 to 2.5 ns after it (mV) | Worst of the five | Met | Sample moves (ns after the phase) |
 |---|---|---|---|---|---|
-| tt, 0.4 V | 5 (8.21 mV) | 5.53, 5.37, 5.23, 5.08, 4.95 | 8.21 | 5 of 5 | 0 to 0.5 |
-| tt, 0.4 V | 12 (6.61 mV) | 6.83, 6.49, 6.30, 6.10, 5.93 | 6.83 | 5 of 5 | 0.5 to 1 |
-| ss_cold, 0.15 V | 7 (5.86 mV) | 6.03, 6.22, 6.42, 1.44, 1.45 | 6.42 | 2 of 5 | 1.5 to 2 |
-| ss_cold, 0.15 V | 15 (5.83 mV) | 1.42, 1.44, 1.44, 1.46, 1.48 | 5.83 | 5 of 5 | 0 to 0.5 |
-| ss_cold, 0.4 V | 6 (10.73 mV) | 11.11, 11.51, 3.94, 3.87, 3.81 | 11.51 | 3 of 5 | 1 to 1.5 |
-| ss_cold, 0.4 V | 12 (6.78 mV) | 7.03, 7.29, 7.57, 7.85, 5.22 | 7.85 | 5 of 5 | 2 to 2.5 |
-| ff_hot, 0.15 V | 0 (3.77 mV) | 3.94, 4.12, 0.06, 0.13, 0.04 | 4.12 | 5 of 5 | 1 to 1.5 |
-| ff_hot, 0.15 V | 11 (7.76 mV) | 0.35, 0.41, 0.46, 0.54, 0.61 | 7.76 | 5 of 5 | 0 to 0.5 |
-| ff_hot, 0.4 V | 5 (6.54 mV) | 6.82, 7.09, 4.38, 4.24, 4.11 | 7.09 | 5 of 5 | 1 to 1.5 |
-| ff_hot, 0.4 V | 12 (5.10 mV) | 5.29, 5.50, 5.75, 5.98, 5.13 | 5.98 | 5 of 5 | 2 to 2.5 |
+| tt, 0.15 V | 3 (0.46 mV) | 1.77, 1.67, 1.53, 1.35, 1.26 | 1.77 | 5 of 5 | 0 to 0.5 |
+| tt, 0.15 V | 12 (0.92 mV) | 1.01, 1.09, 0.97, 0.76, 0.68 | 1.09 | 5 of 5 | 1 to 1.5 |
+| tt, 0.4 V | 3 (5.61 mV) | 5.77, 5.95, 6.13, 7.61, 7.39 | 7.61 | 5 of 5 | 1.5 to 2 |
+| tt, 0.4 V | 11 (5.61 mV) | 5.79, 5.96, 6.14, 6.34, 6.55 | 6.55 | 5 of 5 | 2.5 to 3.125 |
+| ss_cold, 0.15 V | 3 (2.99 mV) | 2.42, 2.37, 2.31, 2.25, 2.20 | 2.42 | 5 of 5 | 0 to 0.5 |
+| ss_cold, 0.15 V | 11 (3.02 mV) | 3.11, 3.21, 3.31, 3.41, 3.52 | 3.52 | 5 of 5 | 2.5 to 3.125 |
+| ss_cold, 0.4 V | 3 (6.09 mV) | 6.29, 7.47, 7.24, 7.02, 6.81 | 7.47 | 5 of 5 | 0.5 to 1 |
+| ss_cold, 0.4 V | 11 (6.12 mV) | 6.32, 6.52, 7.21, 7.00, 6.79 | 7.21 | 5 of 5 | 1 to 1.5 |
+| ff_hot, 0.15 V | 5 (1.08 mV) | 1.40, 0.63, 0.60, 0.32, 0.26 | 1.40 | 5 of 5 | 0.5 to 1 |
+| ff_hot, 0.15 V | 14 (1.85 mV) | 0.11, 0.06, 0.24, 0.02, 0.02 | 0.24 | 5 of 5 | 0 to 0.5 |
+| ff_hot, 0.4 V | 4 (5.05 mV) | 5.39, 5.60, 5.73, 6.04, 5.21 | 6.04 | 5 of 5 | 2 to 2.5 |
+| ff_hot, 0.4 V | 13 (6.54 mV) | 4.77, 4.59, 4.55, 4.30, 4.15 | 4.77 | 5 of 5 | 0 to 0.5 |
 
-Where the sample moves within the first 0.5 ns the true worst lies between the coarse phase and the first fine step and was not sampled. The refinement was not run for the 0.15 V pulse at tt, where the flag delay jumps twice in the odd rotation (after phases 10 and 15) and not once in the even one, and `sweeps/phase.py` stops with an error there. The worst figures over both sweeps are 11.51 mV at 0.4 V and 6.42 mV at 0.15 V at ss_cold, 6.83 and 6.40 mV at tt, and 7.09 and 7.76 mV at ff_hot. The odd rotation's misses at 0.15 V (tt and ff_hot) and the ss_cold misses stand in `signoff/pending`, and the pulse bench keeps its phases until the channel holds every phase.
+Every one of the 60 pulses was captured and holds its limit. The error peaks just after the move, where the kept sample is the first one after the peak, and where the move lies within the first 0.5 ns, or between the last step and the next coarse phase, the true worst was not sampled. The worst figures over both sweeps are 1.77 and 7.61 mV at tt, 3.52 and 7.47 mV at ss_cold, and 1.85 and 6.54 mV at ff_hot at 0.15 and 0.4 V, against 5.0 and 10.0 mV. The pulse bench's peaks, 17 and 15 ns after a clock edge, are not at these phases, and it keeps them there (`signoff/pending`).
 
-Pulse bench over mismatch (`make mismatch`, transistors, extracted core with the narrower input switch of the commit before, eight fixed seeds at tt, peak errors in mV against 5.0, 7.0 and 10.0 mV):
+Crossings (`make crossings`, 2026-12-24): each block's short bench and the late bench at four crossings of the ranges that the sign-off corners do not cover. The channel calibrates at each with CAL_SAT low, to 24, 14, 26 and 19, and holds the late 0.15 V peak within 1.56 mV; `doc/crossings.md` gives every figure and the runs.
 
-| Seed | 0.15 V | 0.25 V | 0.4 V | Trim code | Flag delays (ns) |
-|---|---|---|---|---|---|
-| nominal | 1.19 | 0.86 | 7.45 | 15 | 33.5, 44.3, 35.5 |
-| 1 | 1.87 | 1.52 | 8.12 | 19 | 33.5, 44.3, 35.5 |
-| 2 | 0.21 | 0.24 | 4.22 | 18 | 33.5, 44.3, 60.5 |
-| 3 | 2.26 | 1.80 | 8.40 | 20 | 33.5, 44.3, 35.5 |
-| 4 | 4.28 | 3.79 | 10.49 | 13 | 33.5, 44.3, 35.5 |
-| 5 | 0.21 | 0.29 | 4.29 | 23 | 33.5, 44.2, 60.5 |
-| 6 | 1.00 | 0.56 | 7.12 | 14 | 33.5, 44.3, 35.5 |
-| 7 | 0.55 | 0.14 | 5.10 | 23 | 33.5, 44.3, 60.5 |
-| 8 | 2.28 | 1.85 | 8.42 | 5 | 33.5, 44.3, 35.5 |
 
-Every seed captured its three pulses. Seven of eight hold every limit. Seed 4 misses the 0.4 V limit by 0.49 mV. Seeds 2, 5 and 7 keep the 0.4 V sample one period later (flag at 60.5 ns) and show the smallest errors, so the spread of the 0.4 V error follows the threshold. The path gain difference over the same eight seeds (core bench in the model bench's block runs, `make calspread` on 2026-12-23, extracted core) is -2.75, -0.40, 1.21, -0.07, 1.72, 1.09, -1.67 and -0.03%, a sigma of 1.51% about a mean of -0.11%. Its cost at 3 sigma was run in the model at tt with the CI's tt parameters and only the gain difference changed: at -4.64% the three errors stay at 2.33, 1.91 and 9.43 mV, and at +4.42% they grow to 5.65, 4.05 and 20.5 mV, so a high gain of the newest-sample path moves the 0.4 V capture far outside its limit. The eight transistor seeds do not show that ordering, since each also trims its own offset.
+Pulse bench over mismatch (`make mismatch`, transistors, extracted core and logic cells, eight fixed seeds at tt, 2026-12-24, runs in `build/sweeps/mismatch`, peak errors in mV against 5.0, 7.0 and 10.0 mV):
 
-Model sweeps (`make linearity`, `make calspread`, `make falseflags`, run with the narrower input switch), with the model's parameters from the model bench's block runs (`sweeps/model.toml`, bench `model_params`):
+| Seed | 0.15 V | 0.25 V | 0.4 V | Trim code |
+|---|---|---|---|---|
+| nominal (CI above) | 0.62 | 1.43 | 6.11 | 15 |
+| 1 | 2.61 | 3.75 | 8.13 | 16 |
+| 2 | 1.52 | 3.17 | 4.12 | 18 |
+| 3 | 1.12 | 0.35 | 4.41 | 15 |
+| 4 | 2.32 | 3.36 | 7.80 | 14 |
+| 5 | 3.61 | 8.28 | 9.20 | 26 |
+| 6 | 3.71 | 4.72 | 9.18 | 15 |
+| 7 | 1.48 | 6.23 | 7.12 | 22 |
+| 8 | 1.81 | 1.48 | 8.04 | 8 |
+
+Every seed captured its three pulses with one flag each. Seven of eight hold every limit. Seed 5 holds the 0.25 V pulse 8.28 mV off against 7.0 mV: it flags that pulse 69.5 ns after the peak, one period later than the nominal die, as seeds 2 and 7 do, and its buffer offset, which no trim removes, adds to the error. The miss stands in `signoff/pending`. Over the same seeds the path gain difference at 45 uA spreads with a sigma of 1.66% (model sweeps below). Its cost at 3 sigma was last run in the model at tt on 2026-12-23, with that day's parameters and only the gain difference changed: at +4.42% the three errors grew to 5.65, 4.05 and 20.5 mV, so a high gain of the newest-sample path moves the 0.4 V capture far outside its limit. The eight transistor seeds do not show that ordering, since each also trims its own offset.
+
+Model sweeps (`make linearity`, `make calspread`, `make falseflags`, 2026-12-24), with the model's parameters from the model bench's block runs on the extracted core and logic cells (`sweeps/model.toml`, bench `model_params`):
 
 | Sweep | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 64 amplitudes from 0.15 to 0.4 V at random phases (seed 1), within 2% + 2 mV | 64 of 64, worst -9.42 mV at 0.396 V | 63 of 64, worst -9.85 mV at 0.396 V | 64 of 64, worst -8.51 mV at 0.400 V |
-| Trim code over 8 mismatch seeds, parameters from block runs with each seed | 18, 19, 21, 13, 25, 15, 24, 3, none saturated | not run | not run |
+| 64 amplitudes from 0.15 to 0.4 V at random phases (seed 1), within 2% + 2 mV | 64 of 64, worst -7.32 mV at 0.384 V | 64 of 64, worst -7.54 mV at 0.317 V | 64 of 64, worst -6.61 mV at 0.309 V |
+| Trim code over 8 mismatch seeds, parameters from block runs with each seed | 18, 17, 16, 15, 25, 15, 22, 8, none saturated | not run | not run |
 | FLAG edges over 100,026 baseline clocks with ripple and decision noise (seed 1) | 0 | 0 | 0 |
 
-The one linearity miss is a 0.348 V pulse at ss_cold whose peak falls 17 ns after a clock edge, held 9.13 mV low against 8.97 mV (see the note on the linearity at ss_cold). The model's trim codes over mismatch lie within 2 codes of the ripple bench's transistor codes for the same seeds (19, 17, 20, 13, 23, 14, 23, 5 in the CI run above). `make sweep-plots` writes `doc/plots/linearity.png`, `doc/plots/phase.png` and `doc/plots/calspread.png` from these runs.
+The model's trim codes over mismatch lie within 2 codes of the ripple bench's transistor codes for the same seeds (16, 18, 15, 14, 26, 15, 22, 8 in the CI run above). The path gain difference at 45 uA over the same seeds (core bench in the block runs of `make calspread`) is -0.60, -4.04, 0.90, 1.25, -1.57, -0.20, 0.13 and -0.10%, a sigma of 1.66% about a mean of -0.53%. `make sweep-plots` writes `doc/plots/linearity.png`, `doc/plots/phase.png` and `doc/plots/calspread.png` from these runs.
 
 ### Run time
 
@@ -181,7 +186,7 @@ make revision   # the one-level revision: its layouts, both blocks' sign-off, an
 make revision-channel  # the one-level revision in the channel: pulse bench at three corners and model bench at tt (about 30 minutes)
 make mismatch   # pulse bench over eight mismatch seeds at tt (about 35 minutes on 8 cores)
 make held-code  # trim codes at -40 C, 1.62 V and at 27 C, 1.8 V, each held at 85 C (about 20 minutes)
-make crossings  # each block's short bench at four crossings of the ranges
+make crossings  # each block's short bench and the late bench (trim code, CAL_SAT, one capture) at four crossings of the ranges (about 30 minutes)
 make logic      # the logic testbenches of cal_fsm around the model (Icarus)
 make flow       # cal_fsm through the stock OpenROAD flow, slack and violations
 make linearity  # model: 64 amplitudes from 0.15 to 0.4 V at random clock phases, every corner

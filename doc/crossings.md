@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-The corners of the sign-off put the slow process with the low supply and the cold end, and the fast process with the high supply and the hot end, each with the passives that move the same way. We ran each block's shortest bench once at four crossings that those corners do not cover, with `make crossings` (configuration `sweeps/sweeps.toml`, `signoff sim`, 2026-12-23). The comparator and sample_hold were extracted layouts in these runs, the other blocks schematics.
+The corners of the sign-off put the slow process with the low supply and the cold end, and the fast process with the high supply and the hot end, each with the passives that move the same way. We ran each block's shortest bench and the channel's late bench (calibration, then a 0.15 V peak 1 ns before a sampling edge) once at four crossings that those corners do not cover, with `make crossings` (configuration `sweeps/sweeps.toml`, `signoff sim`, 2026-12-24, runs in `build/sweeps/crossing_*`). The hold bench at all four crossings and the late bench at the two fast ones ran past their time-outs in that run, on an overloaded machine, and were run again the same day with `signoff sim sweeps/sweeps.toml hold` and `late` at those crossings (`build/sweeps/crossing_hold`, `build/sweeps/crossing_late`), which the table gives. delay_line, path_mirrors, comparator and sample_hold were extracted layouts and the kit's logic cells their extracted netlists, the other blocks schematics.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -11,24 +11,27 @@ The corners of the sign-off put the slow process with the low supply and the col
 
 | Figure (bench) | Limit | ss_cold_rcnom | ff_hot_1v62 | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|
-| Decision at 1 LSB, ns (comparator) | at most 10 | 6.84 | 7.73 | 6.81 | 7.02 |
+| Decision at 1 LSB, ns (comparator) | at most 10 | 6.90 | 7.77 | 6.85 | 7.07 |
 | Decisions latched right (comparator) | at least 4 | 4 | 4 | 4 | 4 |
 | Hold switch resistance, kOhm (sample_hold) | at most 1.8 | 1.19 | 0.82 | 0.99 | 0.66 |
-| Hold injection at 0.7, 0.9, 1.1 V, mV (sample_hold) | within 0.5 | listed below | listed below | listed below | listed below |
+| Hold injection at 0.7, 0.9, 1.1 V, mV (sample_hold) | within 0.5 | 0.22, 0.71, -0.01 | 0.18, 0.48, -1.96 | -0.12, 0.89, -0.06 | 0.46, 1.78, 1.79 |
 | Buffer phase margin, connected and open, deg (buffer) | at least 60 | 86.9, 101.6 | 73.9, 90.2 | 83.7, 97.3 | 76.1, 94.6 |
 | Buffer settling to 0.1 mV, ns (buffer_settle) | at most 180 | 115 | 131 | 92 | 122 |
 | Buffer offset, worst, mV (buffer_settle) | within 0.5 | -0.28 | -0.12 | -0.29 | -0.10 |
 | Buffer open-loop gain, dB (buffer_settle) | at least 70 | 76.8 | 74.3 | 77.1 | 78.5 |
-| Path gain difference, % (core) | within 0.5 | -1.49 | -1.37 | -1.55 | -0.84 |
-| Mirror gain error, % (mirror) | within 1 | -0.56 | -0.47 | -0.60 | +0.14 |
-| Cells' share of the gain difference, % (delay) | | -1.52 | -0.22 | -1.50 | -0.21 |
-| Noise per decision, mV, an estimate (noise) | at most 0.5 | 0.26 | 0.44 | 0.26 | 0.48 |
-| Trip code at 0 nA into X (trip) | | 19.5 | 7.5 | 22.5 | 5.5 |
-| Hold droop over 2 us, mV (hold) | at most 2 | 0.12 | 0.15 | 0.13 | 0.13 |
+| Path gain difference, % (core) | within 0.5 | -1.59 | -2.97 | -1.73 | -2.40 |
+| Mirror gain error, % (mirror) | within 1 | -0.59 | -0.51 | -0.62 | +0.14 |
+| Cells' share of the gain difference, % (delay) | | -0.13 | -0.32 | -0.13 | -0.33 |
+| Noise per decision, mV, an estimate (noise) | at most 0.5 | 0.26 | 0.44 | 0.25 | 0.48 |
+| Trip code at 0 nA into X, rotation difference in LSB (trip) | | 20.5 (3) | 10.5 (0) | 22.5 (0) | 14.5 (1) |
+| Hold droop over 2 us, mV (hold) | at most 2 | 0.12 | 0.15 | 0.14 | 0.13 |
+| Trim code of the channel, nominal matching (late) | 3 to 29, CAL_SAT low | 24 | 14 | 26 | 19 |
+| 0.15 V peak 1 ns before a sampling edge, error in mV (late) | at most 5.0 | 1.40 | 1.56 | 1.03 | 0.47 |
+| Flag after that peak, ns (late) | at most 100 | 52.3 | 51.8 | 52.3 | 51.6 |
 
-Every block kept working at the four crossings. What missed a row there is what also misses it at the sign-off corners:
+Every block and the channel kept working at the four crossings. What missed a row there is what also misses it at the sign-off corners:
 
 - The path gain difference, open in `signoff/pending` at every corner.
-- The hold injection at 0.9 V (0.72, 0.53, 0.89 and 1.89 mV), at 1.1 V on the fast side (-1.94 and 1.87 mV) and at 0.7 V with fast process and high passives (0.55 mV), open in `signoff/pending` with three recorded attempts.
+- The hold injection at 0.9 V on three crossings (0.71, 0.89 and 1.78 mV) and at 1.1 V on the fast side (-1.96 and 1.79 mV), open in `signoff/pending` with three recorded attempts.
 
-The trip code moves from 5.5 to 22.5 over these crossings, more than over the sign-off corners. The trip-code bench feeds the core and comparator without the rest of the channel, and at tt it reads 4 to 6 codes below what the channel's calibration finds, so it locates the trend but not the channel's code. The channel's own code at the crossings was not run, since that needs the pulse or ripple bench there.
+The channel calibrates at every crossing with CAL_SAT low, and its nominal trim code moves from 14 to 26, wider than the 15 to 21 of the sign-off corners. At ss_cold with low resistors and capacitors the code is 26, three codes from the top of the range that mismatch may use (3 to 29), while the eight mismatch seeds at tt spread from 7 below to 11 above the nominal code. A slow die with such a draw would saturate there; no mismatch run was made at the crossings, and the finding stands in `signoff/pending`.

@@ -33,20 +33,22 @@ Before the revision the 0.4 V threshold is 6.1 mV at tt and 6.8 mV at ss_cold in
 
 | Stage | tt 0.15 V | tt 0.4 V | ss_cold 0.15 V | ss_cold 0.4 V | ff_hot 0.15 V | ff_hot 0.4 V |
 |---|---|---|---|---|---|---|
-| Source loading (VIN below the source's peak) | -0.11 | -0.56 | -0.77 | -1.09 | -0.05 | -0.17 |
-| Input switch S_IN | -0.01 | -0.06 | -0.28 | -0.16 | 0.00 | -0.01 |
-| Hold sample (kept capacitor 10 ns after the instant, against VI at it) | +0.57 | -2.63 | +0.19 | -1.36 | +0.08 | -2.62 |
-| Select (kept capacitor after it is switched to the buffer) | -0.75 | -1.91 | +0.03 | -1.03 | -1.29 | -2.77 |
-| Readout buffer | -0.08 | -0.17 | +1.20 | +1.16 | +0.03 | -0.02 |
-| Sampling stage's switch | +0.13 | +0.95 | -1.82 | -1.23 | +0.68 | +1.65 |
-| Path | -0.24 | -4.38 | -1.45 | -3.72 | -0.55 | -3.93 |
+| Source loading (VIN below the source's peak) | -0.15 | -0.76 | -1.00 | -1.59 | -0.06 | -0.20 |
+| Input switch S_IN | -0.01 | -0.08 | -0.36 | -0.23 | 0.00 | -0.01 |
+| Hold sample (kept capacitor 10 ns after the instant, against VI at it) | +0.59 | -2.55 | +0.09 | -1.27 | +0.10 | -2.56 |
+| Select (kept capacitor after it is switched to the buffer) | -0.65 | -1.84 | +0.10 | -1.00 | -1.12 | -2.63 |
+| Readout buffer | -0.16 | -0.24 | +1.19 | +1.16 | -0.13 | -0.17 |
+| Sampling stage's switch | +0.15 | +0.95 | -1.83 | -1.24 | +0.72 | +1.71 |
+| Path | -0.23 | -4.51 | -1.81 | -4.16 | -0.48 | -3.87 |
+
+`make voltage-path` (extracted sample_hold and logic cells, present phase_gen, 2026-12-24).
 
 The 4 mV at 0.4 V lies in two places, neither of which the sample_hold bench sees:
-- The hold sample at 1.1 V is 1.4 to 2.6 mV low with VI driven as in the channel, against -0.06 to -0.12 mV on the sample_hold bench, whose VI is a 1 kOhm source with 30 fF. At 0.85 V it is 0.1 to 0.6 mV high, so the hold switch's injection depends on the level more than the bench shows.
-- The select step is 1.0 to 2.8 mV at 0.4 V and 0.8 to 1.3 mV at 0.15 V. The buffer input follows VI until the flag, about 50 ns after the peak, when VI has already fallen by several millivolts, and the kept capacitor shares its charge with the buffer input when it is selected. The plan's 0.05 mV for this term assumed the buffer input near the sample.
+- The hold sample at 1.1 V is 1.3 to 2.6 mV low with VI driven as in the channel, against -0.06 to -0.10 mV at tt and ss_cold on the sample_hold bench, whose VI is a 1 kOhm source with 30 fF. At 0.85 V it is 0.1 to 0.6 mV high, so the hold switch's injection depends on the level more than the bench shows.
+- The select step is 1.0 to 2.6 mV at 0.4 V, and 0.65 and 1.1 mV at 0.15 V at tt and ff_hot. The buffer input follows VI until the flag, about 50 ns after the peak, when VI has already fallen by several millivolts, and the kept capacitor shares its charge with the buffer input when it is selected. The plan's 0.05 mV for this term assumed the buffer input near the sample.
 
 The sampling stage's own switch adds -1.8 to +1.7 mV. Its fix and that of the two terms above belong to the voltage path and stand in `signoff/pending`.
 
 ## Peak error at the worst phase
 
-On the exact CR-RC4 pulse a 3.5 mV threshold gives 5.1 to 5.7 mV of sampling error at the worst phase. With the voltage path's 3.7 to 4.4 mV on top that is 9 to 10 mV at 0.4 V, against 10 mV, which the phase sweep's 8.2 mV (tt) and 10.7 mV (ss_cold) confirm before the revision. 30% margin at 0.4 V needs the voltage path under about 1.5 mV and the threshold within 3.5 mV at every corner.
+On the exact CR-RC4 pulse a 3.5 mV threshold gives 5.1 to 5.7 mV of sampling error at the worst phase. With the voltage path's 3.9 to 4.5 mV on top that is 9 to 10 mV at 0.4 V, against 10 mV. The phase sweep over both rotations and its 0.5 ns refinement on the present circuit find at most 7.61 mV (tt) and 7.47 mV (ss_cold) at 0.4 V (`make phase`, `make phase-fine`, 2026-12-24), so the threshold at the phase of the move is smaller than the 6.1 and 6.8 mV that the terms above add up to; the terms are read on the core and trip benches at the baseline and at fixed currents, not in the channel at that phase, and the difference is not accounted for. 30% margin at 0.4 V needs the voltage path under about 1.5 mV and the threshold within 3.5 mV at every corner.

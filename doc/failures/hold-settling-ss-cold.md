@@ -27,4 +27,4 @@ S_IN in gm_stage at twice the width (nfet_01v8_lvt w=32, pfet_01v8_lvt w=64). gm
 
 Errors in mV, `signoff sim` of the pulse bench at each corner. At tt and ff_hot the held value sat above the source at the sampling instant before the change, so faster settling moves those errors up by 0.4 to 1.3 mV, well inside their limits.
 
-The phase sweep at ss_cold (`make phase`, extracted core) improves from 6.74 to 5.86 mV at 0.15 V and from 11.16 to 10.73 mV at 0.4 V at the worst phase. One phase of eight still misses at each amplitude there (phase 7 at 0.15 V, phase 6 at 0.4 V), against three misses before. The sample phase is two time constants long at ss_cold, and a wider hold switch or a smaller capacitor would buy more at the cost of the injection.
+The phase sweep at ss_cold (`make phase`, extracted core) improves from 6.74 to 5.86 mV at 0.15 V and from 11.16 to 10.73 mV at 0.4 V at the worst phase. One phase of eight still misses at each amplitude there (phase 7 at 0.15 V, phase 6 at 0.4 V), against three misses before. The sample phase is two time constants long at ss_cold, and a wider hold switch or a smaller capacitor would buy more at the cost of the injection. With the rotation ordered in phase_gen and the kit's logic cells extracted, every coarse phase at ss_cold holds, at worst 3.02 mV at 0.15 V and 6.55 mV at 0.4 V (`make phase`, 2026-12-24, note on the logic cells' edges).
