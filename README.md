@@ -27,12 +27,12 @@ The core (delay_line, path_mirrors and comparator) and sample_hold are drawn in 
 | Peak error, 0.4 V | at most 10.0 mV | 6.11 mV | 5.67 mV | 5.34 mV | pulse, extracted |
 | Peak error, 0.4 V (stretch) | at most 1% | 1.53% | 1.42% | 1.34% | pulse, extracted |
 | Peak error, 0.15 V peak 1 ns before a sampling edge | at most 5.0 mV | | 1.83 mV | | late, extracted |
-| Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | @@FD_TT@@ | @@FD_SS@@ | @@FD_FF@@ | pulse, extracted |
+| Flag delay (0.15, 0.25, 0.4 V) | 0 to 100 ns | 58.7, 44.5, 60.8 ns | 59.3, 45.0, 61.3 ns | 58.6, 44.3, 60.6 ns | pulse, extracted |
 | Calibration settled | at most 3 us | 2.63 us | 2.63 us | 2.63 us | pulse, extracted |
 | Trim code, nominal matching | 15 to 21 | 15 | 21 | 18 | pulse, extracted |
 | CAL_SAT at the end of calibration, nominal matching | low | low | low | low | pulse, extracted |
 | Average power | at most 0.8 mW at tt | 0.589 mW | 0.440 mW | 0.780 mW | pulse, extracted |
-| False flags over @@BC@@ baseline clocks, 8 mismatch samples | 0 | 0 in every sample | not run | not run | ripple, extracted |
+| False flags over 207 baseline clocks, 8 mismatch samples | 0 | 0 in every sample | not run | not run | ripple, extracted |
 | Trim code, 8 mismatch samples | 3 to 29 | 8 to 26 (16, 18, 15, 14, 26, 15, 22, 8) | not run | not run | ripple, extracted |
 | Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold, extracted |
 | Buffer phase margin, stage on, off | at least 60 deg | 79.2, 95.6 deg | 89.4, 105 deg | 68.9, 87.6 deg | buffer, schematic |
@@ -93,7 +93,7 @@ The memory devices of cells A and B (four w=20 l=4 units each, with the input du
 
 These are make targets. The transistor sweeps use `sweeps/sweeps.toml` and the model sweeps `sweeps/model.toml`, both of which include the channel's configuration. The phase sweep, its refinement, the voltage path, the crossings, the mismatch sweep, the held code and the model sweeps ran on 2026-12-24 on the present circuit, with the kit's logic cells extracted. The offset contributors (`make contributors`) were last run on 2026-12-23 on the earlier phase_gen with plain logic cells.
 
-Phase sweep over both rotations (`make phase`, transistors, extracted core and logic cells, 2026-12-24, runs in `build/sweeps/phase`): the 0.15 V and 0.4 V pulses at sixteen phases over two periods, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Phases 0 to 7 peak after an even clock edge and 8 to 15 after an odd one, so the channel decides in the other rotation of its delay line there. Every pulse was captured with exactly one flag, 31.8 to 63.8 ns after its peak.
+Phase sweep over both rotations (`make phase`, transistors, extracted core and logic cells, 2026-12-24, runs in `build/sweeps/phase`): the 0.15 V and 0.4 V pulses at sixteen phases over two periods, 3.125 ns apart, after calibration, peak error in mV against 5.0 and 10.0 mV. Phases 0 to 7 peak after an even clock edge and 8 to 15 after an odd one, so the channel decides in the other rotation of its delay line there. Every pulse was captured with exactly one flag, 31.8 to 63.8 ns after its peak (34.5 to 66.4 ns in the refinement below).
 
 | Corner, amplitude | Phases 0 to 7 (even edge) | Phases 8 to 15 (odd edge) | Worst | Met |
 |---|---|---|---|---|
@@ -156,20 +156,18 @@ The model's trim codes over mismatch lie within 2 codes of the ripple bench's tr
 
 ### Run time
 
-`.ci/run` on a clean clone took 1622 s (27 minutes) of wall time on 8 cores on the commit named above (2026-12-24, timed from start to end of the run, with one other ngspice run at the start). Its total CPU was not measured. Read from `ps` every 5 s, the three pulse runs took 476 to 526 s of CPU for 6.5 us (73 to 81 s per simulated us), the eight ripple samples 546 to 609 s for 8 us (68 to 76 s per us), and the model bench's transistor run at tt 469 s for 6.5 us (72 s per us). The run of 2026-12-23 on the commit before took 1817 s of wall time and 9859 s of CPU (`/usr/bin/time`), with 663 to 675 s for each ripple sample. The core bench runs 2.9 us (1.4 us before) to settle the baseline from reset and read four levels, and the model bench runs it at every corner as well.
-
-Before that, `.ci/run` on clean clones took 1585 s (26 minutes) of wall time on 8 cores on the commit "Name the trip bench's LSB, the model runner and the contributors target in the README" and 1692 s (28 minutes) on the commit "Give the figures of the clean-clone CI with the wider input switch, the phase sweep with it, the offset contributors' spread over seeds, and the CI and CPU times", both on 2026-12-23 on an otherwise idle machine, within the 30 minutes that CI aims at. The second run printed the same figures to the last digit. Both ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. In the second run the channel's sign-off spent 1452 s on its rows and 202 s on its faults, and the whole CI took 9447 s of CPU (user and system time of `.ci/run` under `/usr/bin/time`). Its long runs (three pulse runs, eight ripple samples, the model bench's transistor run at tt and three hold runs) take two waves on 8 cores. The run before the KLU solver took 2017 s.
-
-The channel decks run ngspice's KLU solver, which gives the same printed figures as the default Sparse solver at every corner (`doc/run-time.md` shows where the CPU goes and the options that were tried). The CPU of each ngspice run in the second CI run, read from `ps` every 5 s:
+`.ci/run` on a clean clone of the commit named above took 3306 s (55 minutes) of wall time and 18937 s of CPU on 8 cores (`/usr/bin/time`, 2026-12-24, with an empty HOME and nothing else running), twice the 30 minutes that CI aims at. It ended in SIGNOFF OPEN for the channel (31 of 34 items, the three open rows of `signoff/pending`) and SIGNOFF PASS for each of the four drawn blocks, with all four planted faults caught. The channel's sign-off spent 2770 s on its rows. The CPU of each long ngspice run in it, read from `ps` every 5 s:
 
 | Bench | CPU | Simulated | CPU per simulated us |
 |---|---|---|---|
-| pulse, tt | 572 s | 6.5 us | 88 s |
-| pulse, ss_cold | 602 s | 6.5 us | 93 s |
-| pulse, ff_hot | 567 s | 6.5 us | 87 s |
-| ripple, tt, 8 samples | 610 to 703 s | 8 us | 76 to 88 s |
+| pulse, tt | 1191 s | 6.5 us | 183 s |
+| pulse, ss_cold | 999 s | 6.5 us | 154 s |
+| pulse, ff_hot | 1231 s | 6.5 us | 189 s |
+| ripple, tt, 8 samples | 1131 to 1377 s | 8 us | 141 to 172 s |
+| late, ss_cold | 498 s | 4.1 us | 121 s |
+| model bench's transistor run, tt | 940 s | 6.5 us | 145 s |
 
-Each is within the budget of 100 s per simulated us at tt. With the machine to itself, the pulse bench at tt took 533 s under `/usr/bin/time` (82 s per us) before the input switch was widened.
+The pulse bench at tt misses the budget of 100 s per simulated us; the CI run of 2026-12-24 before the kit's logic cells were taken extracted read 73 to 81 s per us for the same decks, so most of the rise comes with the cells' extracted netlists, and the late bench adds one run. The miss stands in `signoff/pending`. The channel decks run ngspice's KLU solver (`doc/run-time.md` shows where the CPU went before and the options that were tried).
 
 ## Set-up
 
@@ -186,7 +184,7 @@ make revision   # the one-level revision: its layouts, both blocks' sign-off, an
 make revision-channel  # the one-level revision in the channel: pulse bench at three corners and model bench at tt (about 30 minutes)
 make mismatch   # pulse bench over eight mismatch seeds at tt (about 35 minutes on 8 cores)
 make held-code  # trim codes at -40 C, 1.62 V and at 27 C, 1.8 V, each held at 85 C (about 20 minutes)
-make crossings  # each block's short bench and the late bench (trim code, CAL_SAT, one capture) at four crossings of the ranges (about 30 minutes)
+make crossings  # each block's short bench and the late bench (trim code, CAL_SAT, one capture) at four crossings of the ranges
 make logic      # the logic testbenches of cal_fsm around the model (Icarus)
 make flow       # cal_fsm through the stock OpenROAD flow, slack and violations
 make linearity  # model: 64 amplitudes from 0.15 to 0.4 V at random clock phases, every corner

@@ -27,7 +27,7 @@ A degenerated transconductor turns the input into a current. Two switched-curren
 | Clock | 40 MHz, T = 25 ns, one sampling instant of current and voltage at each rising edge |
 | Compare phase | from the comparator's release, 5.2 to 7.4 ns after the rising edge, to RISE's latch one delay gate after the falling edge (0.7 to 1.2 ns) |
 | Sample phase | second half of the period; one cell and one hold capacitor track the input |
-| Flag | first !RISE after three RISE; 31.8 to 63.8 ns after the true peak in the phase sweep, and up to 69.5 ns in the mismatch runs |
+| Flag | first !RISE after three RISE; 31.8 to 66.4 ns after the true peak over both phase sweeps, and up to 69.5 ns in the mismatch runs |
 | Readout | the sampling stage may close 20 ns after FLAG; CLR re-arms the channel |
 | Calibration | 16 clocks of start, then 5 steps of 2 settle and 16 observe clocks; final code = smallest quiet code + 2, CAL_SAT at 31; 2.63 us from reset release |
 | Blocking | ARM, FREEZE and FLAG are held clear during calibration and for two clocks after it |
@@ -46,7 +46,7 @@ Every figure below names its source. "Extracted" means the channel with delay_li
 | Held peak error, 0.25 V pulse | 7.0 mV | 1.43 mV | 4.55 mV | 1.02 mV | pulse bench, extracted |
 | Held peak error, 0.4 V pulse | 10.0 mV | 6.11 mV | 5.67 mV | 5.34 mV | pulse bench, extracted |
 | Held peak error, 0.15 V peak 1 ns before a sampling edge | 5.0 mV | | 1.83 mV | | late bench, extracted |
-| Flag after the true peak (0.15, 0.25, 0.4 V) | at most 100 ns | @@FD_TT@@ | @@FD_SS@@ | @@FD_FF@@ | pulse bench, extracted |
+| Flag after the true peak (0.15, 0.25, 0.4 V) | at most 100 ns | 58.7, 44.5, 60.8 ns | 59.3, 45.0, 61.3 ns | 58.6, 44.3, 60.6 ns | pulse bench, extracted |
 | False flags over 200 baseline clocks with 5 mV 1 MHz ripple, after trim, 8 mismatch samples | 0 | 0 | not run | not run | ripple bench, extracted |
 | Calibration settled after reset release | at most 3 us | 2.63 us | 2.63 us | 2.63 us | pulse bench, extracted |
 | Hold droop over 2 us | at most 2 mV | 0.12 mV | 0.11 mV | 0.16 mV | hold bench, extracted sample_hold |
@@ -98,7 +98,7 @@ Every run is extracted (core, sample_hold and the kit's logic cells, 2026-12-24)
 
 ## Real-number model
 
-The model in `model/` forms I_C(n) from two sampled cell currents with the path gain difference, the offset and the alternating difference between the two rotations, and runs the unchanged cal_fsm. Every parameter comes from block runs that the model bench makes at its own corner. Its agreement with the extracted channel at tt is 0.276% of the peak at the worst of the three pulses (0.25 V), against 0.5%. Peak errors in mV (model bench, same run as Performance):
+The model in `model/` forms I_C(n) from two sampled cell currents with the path gain difference, the offset and the alternating difference between the two rotations, and runs the unchanged cal_fsm. Every parameter comes from block runs that the model bench makes at its own corner. Its agreement with the extracted channel at tt is 0.276% of the peak at the worst of the three pulses (0.25 V), against 0.5%. Every pulse is held low, by the amounts below in mV (model bench, same run as Performance):
 
 | Pulse | Model, tt | Extracted channel, tt | Model, ss_cold | Model, ff_hot |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ Each passes DRC with zero errors and LVS in its own configuration. The memory de
 
 ## Verification run time
 
-The clean-clone CI (`.ci/run`, 8 cores, 2026-12-23) took 1692 s of wall time and 9447 s of CPU on the commit after the one named under Performance, and 1585 s of wall time on that commit. The channel benches cost 87 to 93 s of CPU per simulated us for the pulse bench and 76 to 88 s for the ripple samples, against a budget of 100 s at tt. The README gives the breakdown.
+The clean-clone CI (`.ci/run`, 8 cores, 2026-12-24) of the commit named under Performance took 3306 s (55 minutes) of wall time and 18937 s of CPU, against the 30 minutes that CI aims at. The pulse bench cost 154 to 189 s of CPU per simulated us and the ripple samples 141 to 172 s, against a budget of 100 s at tt. The README gives the breakdown.
 
 ## Open items
 
@@ -148,5 +148,6 @@ These are not met yet, and each stands in `signoff/pending` with its figure. No 
 - Over eight mismatch seeds at tt, seed 5 holds the 0.25 V pulse 8.28 mV off against 7.0 mV (see Mismatch and calibration spread). The other seeds and that seed's 0.15 V and 0.4 V captures hold their limits.
 - The path gain difference of the newest-sample path is -1.05 to -2.68% against 0.5% (worst of 22, 45 and 55 uA). It makes the threshold grow with the pulse amplitude, which is why the 0.4 V errors are larger than the 0.15 V ones.
 - The hold switch's injection at 0.9 V and 1.1 V reaches 1.55 and 1.74 mV at ff_hot against 0.5 mV. The peak-error rows above include it.
+- The compare phase, from the comparator's release to RISE's latch, is 6.1, 7.4 and 8.0 ns at tt, ss_cold and ff_hot (model bench's timing runs, extracted), and at tt it is shorter than the comparator's 6.72 ns decision at 1 LSB, so a current within about one LSB of the trip reads quiet there. The plan budgets a valid RISE at 1 LSB within the compare phase.
 - The decision noise estimate is 0.43 mV rms at ff_hot against the 0.35 mV aim, and the 0.5 mV project row is met at every corner.
 - The peak error above 0.3 V is 1.53% at tt against the 1% stretch row, and the fast capture misses 16 of 16 pulses at tt. Both are stretch rows and gate nothing.
