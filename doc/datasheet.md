@@ -55,7 +55,7 @@ Every figure below names its source. "Extracted" means the channel with delay_li
 | 125 ns pulses at 80 MHz (stretch) | none missed | 16 of 16 missed | 16 of 16 | 3 of 16 | model bench, model |
 | Model against transistors on peak error | at most 0.5% of the peak | 0.276% | | | model bench, model and extracted |
 
-The held error is negative: the channel holds the sample taken at the last clock edge before the peak, plus the injection of the hold switch and the buffer offset. The worst case lies at the clock phase where the peak falls just before an edge. The pulse bench puts the 0.15 V and 0.4 V peaks 17 and 15 ns after a clock edge, which is not the worst phase, and the late bench puts one 0.15 V peak 1 ns before an edge at ss_cold. Over sixteen phases of two periods, so in both rotations of the delay line (`make phase`, extracted, 2026-12-24), all 96 captures hold their limits, and so do the 60 captures in 0.5 ns steps after each rotation's last phase before the kept sample moves a period (`make phase-fine`). The error is largest next to that move, which lies 9.4 to 19.3 ns after a rising edge depending on the corner, amplitude and rotation, and the worst figures over both sweeps are 1.77, 3.52 and 1.85 mV at 0.15 V and 7.61, 7.47 and 6.54 mV at 0.4 V at tt, ss_cold and ff_hot. Where the move falls inside a 0.5 ns step the true worst lies between two runs and was not sampled. Over 64 amplitudes at random phases the model holds 64 of 64 at every corner, at worst 7.32 mV at 0.384 V at tt (`make linearity`, model, 2026-12-24).
+The held error is negative: the channel holds the voltage sample of a clock edge next to the peak, the last one before it or, past a phase that depends on the corner, the first one after it, plus the injection of the hold switch and the buffer offset. The worst case lies next to the phase where the kept sample moves from one to the other. The pulse bench puts the 0.15 V and 0.4 V peaks 17 and 15 ns after a clock edge, which is not the worst phase, and the late bench puts one 0.15 V peak 1 ns before an edge at ss_cold. Over sixteen phases of two periods, so in both rotations of the delay line (`make phase`, extracted, 2026-12-24), all 96 captures hold their limits, and so do the 60 captures in 0.5 ns steps after each rotation's last phase before the kept sample moves a period (`make phase-fine`). The error is largest next to that move, which lies 9.4 to 19.3 ns after a rising edge depending on the corner, amplitude and rotation, and the worst figures over both sweeps are 1.77, 3.52 and 1.85 mV at 0.15 V and 7.61, 7.47 and 6.54 mV at 0.4 V at tt, ss_cold and ff_hot. Where the move falls inside a 0.5 ns step the true worst lies between two runs and was not sampled. Over 64 amplitudes at random phases the model holds 64 of 64 at every corner, at worst 7.32 mV at 0.384 V at tt (`make linearity`, model, 2026-12-24).
 
 ![Held peak against amplitude](plots/linearity.png)
 
@@ -149,5 +149,7 @@ These are not met yet, and each stands in `signoff/pending` with its figure. No 
 - The path gain difference of the newest-sample path is -1.05 to -2.68% against 0.5% (worst of 22, 45 and 55 uA). It makes the threshold grow with the pulse amplitude, which is why the 0.4 V errors are larger than the 0.15 V ones.
 - The hold switch's injection at 0.9 V and 1.1 V reaches 1.55 and 1.74 mV at ff_hot against 0.5 mV. The peak-error rows above include it.
 - The compare phase, from the comparator's release to RISE's latch, is 6.1, 7.4 and 8.0 ns at tt, ss_cold and ff_hot (model bench's timing runs, extracted), and at tt it is shorter than the comparator's 6.72 ns decision at 1 LSB, so a current within about one LSB of the trip reads quiet there. The plan budgets a valid RISE at 1 LSB within the compare phase.
+- At the crossings of the ranges the channel trims to 24, 14, 26 and 19 with nominal matching (`make crossings`, extracted, 2026-12-24). At ss with -40 C, 1.62 V and low resistors and capacitors three codes are left below 29, less than the spread of the eight mismatch seeds at tt; no mismatch run was made there.
+- The clean-clone CI takes 55 minutes against its 30-minute aim, and the pulse bench 154 to 189 s of CPU per simulated us against 100 s (see Verification run time).
 - The decision noise estimate is 0.43 mV rms at ff_hot against the 0.35 mV aim, and the 0.5 mV project row is met at every corner.
 - The peak error above 0.3 V is 1.53% at tt against the 1% stretch row, and the fast capture misses 16 of 16 pulses at tt. Both are stretch rows and gate nothing.
