@@ -104,7 +104,7 @@ Phase sweep over both rotations (`make phase`, transistors, extracted core and l
 | ff_hot, 0.15 V | 0.02, 0.03, 0.08, 0.32, 0.53, 1.08, 0.42, 0.16 | 0.16, 0.01, 0.13, 0.21, 0.75, 1.12, 1.85, 0.08 | 1.85 | 16 of 16 |
 | ff_hot, 0.4 V | 3.05, 3.05, 3.29, 4.08, 5.05, 4.99, 4.11, 3.44 | 2.98, 3.09, 3.43, 4.03, 5.19, 6.54, 4.07, 3.37 | 6.54 | 16 of 16 |
 
-All 96 errors hold their limits. The kept sample moves to the next period, and the flag delay grows by a period, between 9.4 and 12.5 ns after the edge at tt and ss_cold in both rotations, except the 0.15 V pulse at tt in the odd rotation (12.5 to 15.6 ns), and 3 to 6 ns later at ff_hot, where the odd rotation moves one phase later than the even one. The largest errors lie at the two phases on either side of that move, about half a period from the edges, and not just before an edge. Phase by phase the two rotations agree within 0.05 mV at ss_cold and for the 0.4 V pulse at tt (the trip bench puts them 3 and 0 LSB apart there), and within 0.23 mV for the 0.15 V pulse at tt.
+All 96 errors hold their limits. The kept sample moves to the next period, and the flag delay grows by a period, between 9.4 and 12.5 ns after the edge at tt and ss_cold in both rotations, except the 0.15 V pulse at tt in the odd rotation (12.5 to 15.6 ns), and between 12.5 and 21.9 ns at ff_hot, where the odd rotation moves one phase later than the even one. The largest errors lie at the two phases on either side of that move, about half a period from the edges, and not just before an edge. Phase by phase the two rotations agree within 0.05 mV at ss_cold and for the 0.4 V pulse at tt (the trip bench puts them 3 and 0 LSB apart there), and within 0.23 mV for the 0.15 V pulse at tt.
 
 Refinement (`make phase-fine`, same circuit, 2026-12-24, runs in `build/sweeps/phase_fine`): five pulses 0.5 to 2.5 ns after each rotation's worst phase, that is the last phase before the flag delay jumps by about a period, which is where the kept sample moves to the next period.
 
@@ -142,7 +142,7 @@ Pulse bench over mismatch (`make mismatch`, transistors, extracted core and logi
 | 7 | 1.48 | 6.23 | 7.12 | 22 |
 | 8 | 1.81 | 1.48 | 8.04 | 8 |
 
-Every seed captured its three pulses with one flag each. Seven of eight hold every limit. Seed 5 holds the 0.25 V pulse 8.28 mV off against 7.0 mV: it flags that pulse 69.5 ns after the peak, one period later than the nominal die, as seeds 2 and 7 do, and its buffer offset, which no trim removes, adds to the error. The miss stands in `signoff/pending`. Over the same seeds the path gain difference at 45 uA spreads with a sigma of 1.66% (model sweeps below). Its cost at 3 sigma was last run in the model at tt on 2026-12-23, with that day's parameters and only the gain difference changed: at +4.42% the three errors grew to 5.65, 4.05 and 20.5 mV, so a high gain of the newest-sample path moves the 0.4 V capture far outside its limit. The eight transistor seeds do not show that ordering, since each also trims its own offset.
+Every seed captured its three pulses with one flag each. Seven of eight hold every limit. Seed 5 holds the 0.25 V pulse 8.28 mV off against 7.0 mV: it flags that pulse 69.5 ns after the peak, one period later than the nominal die, as seeds 2 and 7 do, whose 0.25 V errors are 3.17 and 6.23 mV; what makes seed 5's larger was not measured. The miss stands in `signoff/pending`. Over the same seeds the path gain difference at 45 uA spreads with a sigma of 1.66% (model sweeps below). Its cost at 3 sigma was last run in the model at tt on 2026-12-23, with that day's parameters and only the gain difference changed: at +4.42% the three errors grew to 5.65, 4.05 and 20.5 mV, so a high gain of the newest-sample path moves the 0.4 V capture far outside its limit. The eight transistor seeds do not show that ordering, since each also trims its own offset.
 
 Model sweeps (`make linearity`, `make calspread`, `make falseflags`, 2026-12-24), with the model's parameters from the model bench's block runs on the extracted core and logic cells (`sweeps/model.toml`, bench `model_params`):
 

@@ -92,7 +92,7 @@ The offset at the baseline is trimmed at power-up, so mismatch shows as a spread
 | 0.4 V peak error, transistors (`make mismatch`) | 8.13 mV | 4.12 mV | 4.41 mV | 7.80 mV | 9.20 mV | 9.18 mV | 7.12 mV | 8.04 mV |
 | Path gain difference at 45 uA (`make calspread`, core bench) | -0.60% | -4.04% | 0.90% | 1.25% | -1.57% | -0.20% | 0.13% | -0.10% |
 
-Every run is extracted (core, sample_hold and the kit's logic cells, 2026-12-24), and the model takes its parameters from block runs with each seed. No seed saturates the trim, none raised a false flag, and every seed captured its three pulses. Seven of eight seeds hold every peak-error limit. Seed 5 holds the 0.25 V pulse 8.28 mV off against 7.0 mV: it flags that pulse one period later than the nominal die, as seeds 2 and 7 do, and carries its own untrimmed buffer offset. The nominal trim code is 15 at tt, 21 at ss_cold and 18 at ff_hot, and the seeds spread from 8 to 26 about the tt code, so every corner keeps range inside 3 to 29 for a spread like this one. The model's codes follow the transistors' within two codes. The path gain difference spreads with a sigma of 1.66% about -0.53%. In the model at tt a gain difference of +4.42% (3 sigma of the earlier spread) raised the 0.4 V error to 20.5 mV (`make calspread` parameters of 2026-12-23, the earlier phase_gen), and that case has not been rerun. A sensitivity run on that earlier circuit put about 97% of the offset variance in the newest-sample PMOS mirror (`make contributors` at tt, 2026-12-23, see the note on the offset contributors).
+Every run is extracted (core, sample_hold and the kit's logic cells, 2026-12-24), and the model takes its parameters from block runs with each seed. No seed saturates the trim, none raised a false flag, and every seed captured its three pulses. Seven of eight seeds hold every peak-error limit. Seed 5 holds the 0.25 V pulse 8.28 mV off against 7.0 mV: it flags that pulse one period later than the nominal die, as seeds 2 and 7 do; what makes its error larger than theirs was not measured. The nominal trim code is 15 at tt, 21 at ss_cold and 18 at ff_hot, and the seeds spread from 8 to 26 about the tt code, so every corner keeps range inside 3 to 29 for a spread like this one. The model's codes follow the transistors' within two codes. The path gain difference spreads with a sigma of 1.66% about -0.53%. In the model at tt a gain difference of +4.42% (3 sigma of the earlier spread) raised the 0.4 V error to 20.5 mV (`make calspread` parameters of 2026-12-23, the earlier phase_gen), and that case has not been rerun. A sensitivity run on that earlier circuit put about 97% of the offset variance in the newest-sample PMOS mirror (`make contributors` at tt, 2026-12-23, see the note on the offset contributors).
 
 ![Calibration spread](plots/calspread.png)
 
